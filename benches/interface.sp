@@ -31,6 +31,8 @@ RCLK clk_s clk 100
 VPD pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd+10n} 0)
 RPD pd_s pd 100
 
-* Time step: edges are 1 ns; 0.5 ns keeps each edge resolved without
-* costing the whole-modulator run budget of 1.5 s a cycle.
-.param tstep = 0.5n
+* Time step (largest internal step; ngspice takes min(tstep, tstop/50)): 5 ns.
+* Edges are resolved by the sources' breakpoints and truncation-error control;
+* at 5 ns the held y1 and y2 agree with a 1 ns run within 0.1 mV, at half its
+* cost (docs/notes/timestep.md); 0.5 ns cost 3 s a modulator cycle.
+.param tstep = 5n

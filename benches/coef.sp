@@ -1,0 +1,37 @@
+coef: loop coefficients a1, b1, a2, b2 on transistors from per-cycle steps (R3)
+* int1, int2, the comparator and the dac with the real bias and clock generator;
+* x is a +-0.3 FS square wave (12 cycles a period, edges in phase 2), so x, y1 and
+* v all vary. benches/coef.py fits the per-cycle changes of the held y1 and y2
+* against x, y1 and the decisions v, and prints a1, b1, a2, b2 and coef_err_pct
+* (the exactness of b1 = a1 and b2 = 2*a1*a2 in charge).
+.option num_threads=1
+.include interface.sp
+.include ../cells/int1.spice
+.include ../cells/int2.spice
+
+XBIAS vdd vss pd vrefp vrefn ib1 ib2 vcm vocm bias
+XCLK clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc run runb vdd vss clkgen
+XI1 xp xn s1p s1n vcm vocm y1p y1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run runb ib1 vdd vss int1
+XI2 y1p y1n d2p d2n vcm vocm y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run runb ib2 vdd vss int2
+XCMP y2p y2n ckc run q qb vdd vss cmp
+XDAC q qb ph1 ph1b ph2 ph2b vrefp vrefn vcm s1p s1n d2p d2n vdd vss dac
+* Q's load: the top level's bitstream buffer (estimate, one small inverter).
+CQ q vss 5f
+
+* x = +-0.3 FS = +-0.15 V differential, switching in the middle of phase 2.
+VXP xp_s 0 PULSE({vcm_in-0.075} {vcm_in+0.075} {1.25*tclk} 1n 1n {6*tclk-1n} {12*tclk})
+RXP xp_s xp 1k
+VXN xn_s 0 PULSE({vcm_in+0.075} {vcm_in-0.075} {1.25*tclk} 1n 1n {6*tclk-1n} {12*tclk})
+RXN xn_s xn 1k
+
+* RUN about 32 cycles after tpd; 4 cycles skipped and 49 read after it.
+.param tstop = {tpd + (32 + 4 + 49 + 3)*tclk}
+.tran {tstep} {tstop}
+.control
+run
+let y1 = v(y1p) - v(y1n)
+let y2 = v(y2p) - v(y2n)
+let x = v(xp) - v(xn)
+wrdata coef.txt y1 y2 v(ph1) x v(q) v(run)
+.endc
+.end

@@ -9,11 +9,12 @@ For each of the two phases:
   final    = y1 at the end of the phase (the last sample before the phase falls);
              a phase whose y1 still moves by more than the band over its last
              10 ns has not settled, and the script fails
+  step     = final of phase 2 minus the held y1 1 ns before phase 2 rises
   settle   = time from the phase's rising edge to the last instant at which
              |y1 - final| exceeded tol * |step| (step = final of phase 2 minus y1
              at the start of phase 2)
-  slew     = time from the rising edge until |dy1/dt| first falls below half of
-             its peak in the phase (the slewing part of the response)
+  t90      = time from the rising edge until y1 is last outside 10 % of the
+             step around final: the slewing part plus the first linear decade
 settle_ns is the later of the two phases' settling times.
 """
 
@@ -59,7 +60,7 @@ def phase_window(t, ph, vdd, after):
 
 
 def settling(t, y, start, end, step, tol):
-    """Settling time in a window, and slew time. Raises if it never settles."""
+    """Settling time in a window, and t90. Raises if it never settles."""
     inside = (t >= start) & (t < end)
     if inside.sum() < 5:
         raise ValueError("too few samples inside the phase")
@@ -71,26 +72,24 @@ def settling(t, y, start, end, step, tol):
         raise ValueError("the output has not settled by the end of the phase")
     out = np.nonzero(np.abs(yw - final) > band)[0]
     t_settle = (tw[out[-1] + 1] - start) if out.size else 0.0
-    slope = np.abs(np.gradient(yw, tw))
-    peak = int(np.argmax(slope))
-    below = np.nonzero(slope[peak:] < slope[peak] / 2)[0]
-    t_slew = (tw[peak + below[0]] - start) if below.size else (tw[-1] - start)
-    return t_settle, t_slew, final
+    out90 = np.nonzero(np.abs(yw - final) > 0.1 * abs(step))[0]
+    t90 = (tw[out90[-1] + 1] - start) if out90.size else 0.0
+    return t_settle, t90, final
 
 
 def measure(t, y, ph1, ph2, vdd, tstep, tol=1e-3):
     s2, e2 = phase_window(t, ph2, vdd, tstep)
-    y_start = float(np.interp(s2, t, y))
+    y_start = float(np.interp(s2 - 1e-9, t, y))    # held value before phase 2
     # the step is known only once phase 2 is over: take its final value first
     final2 = y[(t >= s2) & (t < e2)][-1]
     step = final2 - y_start
     if abs(step) < 1e-3:
         raise ValueError("no step in the phase after the step time")
-    settle2, slew2, _ = settling(t, y, s2, e2, step, tol)
+    settle2, t90_2, _ = settling(t, y, s2, e2, step, tol)
     s1, e1 = phase_window(t, ph1, vdd, e2)
-    settle1, slew1, _ = settling(t, y, s1, e1, step, tol)
-    return {"step_v": step, "settle_ph2_ns": settle2 * 1e9, "slew_ph2_ns": slew2 * 1e9,
-            "settle_ph1_ns": settle1 * 1e9, "slew_ph1_ns": slew1 * 1e9,
+    settle1, t90_1, _ = settling(t, y, s1, e1, step, tol)
+    return {"y1_start_v": y_start, "step_v": step, "settle_ph2_ns": settle2 * 1e9, "t90_ph2_ns": t90_2 * 1e9,
+            "settle_ph1_ns": settle1 * 1e9, "t90_ph1_ns": t90_1 * 1e9,
             "settle_ns": max(settle1, settle2) * 1e9}
 
 

@@ -70,3 +70,8 @@ def test_main_prints_settle_ns(tmp_path, capsys):
     assert settle.main(["--record", str(tmp_path / "y1.txt"), "--tstep", "5e-8", "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
     assert float(out.split("settle_ns = ")[1].split()[0]) == pytest.approx(131.3, abs=0.5)
+
+
+def test_t90_of_a_known_exponential():
+    got = settle.measure(*record(10e-9, 5e-9), VDD, 50e-9)
+    assert got["t90_ph2_ns"] == pytest.approx(10 * math.log(10), abs=0.3)

@@ -1,0 +1,147 @@
+* ota1_dc: OTA1 DC gain across a -0.4..+0.4 V differential output
+*
+* ota1 in a charge amplifier of kit MIM capacitors (Cs = Ci = 5 pF per side),
+* its switched-capacitor CMFB clocked by non-overlapping PH1/PH2 at 2.56 MHz.
+* RUN is low for the first 6 cycles (the bias cell starts within 1 us; the
+* OTA's own initialisation: outputs at
+* VOCM, CMFB control at its nominal bias), then high. The differential source
+* then steps the output through 13 levels, 7 cycles each (97 cycles in all):
+*   +0.41 +0.40 +0.39 +0.3 +0.2 +0.1 0 -0.1 -0.2 -0.3 -0.39 -0.40 -0.41 V.
+* At the end of each level (late in phase 2) the deck reads the OTA's own
+* differential input and output; gain = delta Vout / delta Vin between levels.
+*   gain_min_db: least of the 8 gains between the 9 levels -0.4..+0.4
+*                and the local gains at -0.4 and +0.4 (from -+0.39 to -+0.41);
+*   gain_neg_db, gain_pos_db: the local gains at -0.4 V and +0.4 V;
+*   vocm_out: output common mode at the 0 V level (the CMFB's level).
+* A gain that is not positive (a fold-back) prints gain_min_db = -1.
+* Bench-only: 1 Tohm from each OTA input to the 0.9 V input common mode, so
+* that the operating point is defined (5 s time constant on 5 pF: no effect
+* over the 37 us run).
+.option num_threads=1
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
+.param tclk = {1/2.56e6}
+.param tlev = {7*tclk}
+.param trun = {6*tclk}
+.param cs_ = 1
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+* IB from the bias cell (its corner spread included), started from power-up;
+* IB2 goes into a bench diode like ota2's. The references as in interface.sp.
+VREFP vrefp_s 0 1.15
+RVREFP vrefp_s vrefp 20
+VREFN vrefn_s 0 0.65
+RVREFN vrefn_s vrefn 20
+VPD pd 0 0
+XBIAS vdd vss pd vrefp vrefn ib ib2 vcmb vocmb bias
+XDIB2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CVCMB vcmb vss 1p
+CVOCMB vocmb vss 1p
+* VOCM and VCM from the reference string: 0.8 V and 0.9 V through 1 kohm
+VOCMS vocm_s 0 0.8
+ROCM vocm_s vocm 1k
+VCMS vcm_s 0 0.9
+RCM vcm_s vcm 1k
+
+* Non-overlapping phases, 1 ns edges, 100 ohm: PH1 high 2..193 ns, PH2 high 197..388 ns
+VPH1 ph1_s 0 PULSE(0 {vdd} 2n 1n 1n {tclk/2-5n} {tclk})
+RPH1 ph1_s ph1 100
+VPH1B ph1b_s 0 PULSE({vdd} 0 2n 1n 1n {tclk/2-5n} {tclk})
+RPH1B ph1b_s ph1b 100
+VPH2 ph2_s 0 PULSE(0 {vdd} {tclk/2+2n} 1n 1n {tclk/2-5n} {tclk})
+RPH2 ph2_s ph2 100
+VPH2B ph2b_s 0 PULSE({vdd} 0 {tclk/2+2n} 1n 1n {tclk/2-5n} {tclk})
+RPH2B ph2b_s ph2b 100
+VRUN run_s 0 PWL(0 0 {trun} 0 {trun+1n} {vdd})
+RRUN run_s run 100
+
+* Differential source: vout = vsrc (Cs = Ci; the source on INP's Cs pushes OUTN down), half on each side.
+* Levels change at the start of a cycle, 1 ns edges, through 1 kohm.
+VSP srcp_s vcm_s PWL(0 0 {trun} 0
++ {trun+1n} {0.41/2} {trun+tlev} {0.41/2} {trun+tlev+1n} {0.40/2} {trun+2*tlev} {0.40/2}
++ {trun+2*tlev+1n} {0.39/2} {trun+3*tlev} {0.39/2} {trun+3*tlev+1n} {0.3/2} {trun+4*tlev} {0.3/2}
++ {trun+4*tlev+1n} {0.2/2} {trun+5*tlev} {0.2/2} {trun+5*tlev+1n} {0.1/2} {trun+6*tlev} {0.1/2}
++ {trun+6*tlev+1n} 0 {trun+7*tlev} 0 {trun+7*tlev+1n} {-0.1/2} {trun+8*tlev} {-0.1/2}
++ {trun+8*tlev+1n} {-0.2/2} {trun+9*tlev} {-0.2/2} {trun+9*tlev+1n} {-0.3/2} {trun+10*tlev} {-0.3/2}
++ {trun+10*tlev+1n} {-0.39/2} {trun+11*tlev} {-0.39/2} {trun+11*tlev+1n} {-0.40/2} {trun+12*tlev} {-0.40/2}
++ {trun+12*tlev+1n} {-0.41/2})
+ESN srcn_s vcm_s srcp_s vcm_s -1
+RSP srcp_s srcp 1k
+RSN srcn_s srcn 1k
+
+* Charge amplifier: Cs from the source to each input, Ci from INN to OUTP and INP to OUTN
+XCSP srcp inp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCSN srcn inn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCIP inn outp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCIN inp outn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* bench-only DC paths for the operating point
+RDCP inp vcm 1e12
+RDCN inn vcm 1e12
+
+XO inp inn outp outn vocm ib ph1 ph1b ph2 ph2b run vdd vss ota1
+
+.control
+set num_threads=1
+tran 0.5n 37.890625u 0 2n
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let tc = 390.625e-9
+let tl = 7*tc
+let t0 = 6*tc
+* read each level 4 ns before the end of its last cycle (late in phase 2)
+let k = 1
+let vo = vector(13)
+let vi = vector(13)
+while k <= 13
+  let tk = t0 + k*tl - 4e-9
+  meas tran mo find vod at=$&tk
+  meas tran mi find vid at=$&tk
+  let vo[k-1] = mo
+  let vi[k-1] = mi
+  let k = k + 1
+end
+let tz = t0 + 7*tl - 4e-9
+meas tran op7 find v(outp) at=$&tz
+meas tran on7 find v(outn) at=$&tz
+let vocm_out = (op7 + on7)/2
+* levels run from +0.41 at index 0 to -0.41 at index 12:
+* coarse set -0.4..+0.4 is indices 1 3 4 5 6 7 8 9 11
+let g = vector(10)
+let g[0] = (vo[1]-vo[3])/(vi[1]-vi[3])
+let g[1] = (vo[3]-vo[4])/(vi[3]-vi[4])
+let g[2] = (vo[4]-vo[5])/(vi[4]-vi[5])
+let g[3] = (vo[5]-vo[6])/(vi[5]-vi[6])
+let g[4] = (vo[6]-vo[7])/(vi[6]-vi[7])
+let g[5] = (vo[7]-vo[8])/(vi[7]-vi[8])
+let g[6] = (vo[8]-vo[9])/(vi[8]-vi[9])
+let g[7] = (vo[9]-vo[11])/(vi[9]-vi[11])
+* local gains at the ends
+let g[8] = (vo[10]-vo[12])/(vi[10]-vi[12])
+let g[9] = (vo[0]-vo[2])/(vi[0]-vi[2])
+let k = 0
+while k < 13
+  let xo = vo[k]
+  let xi = vi[k]
+  echo "level $&k: vout $&xo vin $&xi"
+  let k = k + 1
+end
+let k = 0
+while k < 10
+  let xg = g[k]
+  echo "gain $&k: $&xg"
+  let k = k + 1
+end
+let gmin = vecmin(g)
+let gain_neg_db = 20*log10(abs(g[8]))
+let gain_pos_db = 20*log10(abs(g[9]))
+if gmin > 0
+  let gain_min_db = 20*log10(gmin)
+else
+  let gain_min_db = -1
+end
+echo "gain_neg_db = $&gain_neg_db"
+echo "gain_pos_db = $&gain_pos_db"
+echo "vocm_out = $&vocm_out"
+echo "gain_min_db = $&gain_min_db"
+.endc
+.end

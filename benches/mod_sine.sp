@@ -25,12 +25,16 @@ CBS bs 0 1p
 .param tcount = {tpd + 66*tclk}
 .param tstop = {tpd + (32 + 32 + 256 + 6)*tclk}
 .tran {tstep} {tstop}
-.meas tran idd_avg avg i(VDD) from={tcount} to={tcount + 256*tclk}
-.meas tran idd_ma param='-idd_avg*1000'
-.meas tran iref_avg avg i(VREFP) from={tcount} to={tcount + 256*tclk}
-.meas tran iref_ua param='-iref_avg*1e6'
+.csparam tcount = {tcount}
+.csparam tcend = {tcount + 256*tclk}
 .control
 run
+meas tran idd_avg avg i(VDD) from=$&tcount to=$&tcend
+meas tran iref_avg avg i(VREFP) from=$&tcount to=$&tcend
+let idd_ma = -idd_avg*1000
+let iref_ua = -iref_avg*1e6
+print idd_ma
+print iref_ua
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)
 wrdata bs.txt v(bs) v(run) v(clk)

@@ -1,0 +1,236 @@
+* clkgen: non-overlapping two-phase clock generator of docsdm, with early phases,
+* complements, the comparator clock, a wake counter and a power-on reset.
+* Ports: CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CKC RUN RUNB VDD VSS
+*
+* Phase 1 while CLK is high, phase 2 while CLK is low. Each phase comes from a
+* NOR3 of the clock, the OTHER phase's late output (PHx itself, sensed at the
+* pin after its 0.3 pF load) and PD, so a phase starts only after the other has
+* fallen below the NOR's threshold. After the NOR: a long-channel inverter and
+* a strong one (the non-overlap delay) to the early tap E, the same pair again
+* (the early lead) to the late tap L. Each tap drives a true output through two inverters and a complement
+* through an always-on transmission gate and one inverter, which matches the
+* delay of the true path's first inverter, so B edges line up with true edges.
+* CKC is a small copy of PH1's driver on the same tap.
+*
+* Every PMOS but the always-on TGs has L = 0.2 um: at L = 0.15 um an off pfet_01v8 leaks about
+* 57 nA per um at ff, 85 C (0.13 nA at 0.2 um), and the block leaked 1.7 uA in
+* power-down (docs/notes/clkgen-pd-leakage.md).
+*
+* Power-down: PD high forces both NOR3 outputs low (all phases and CKC low, B
+* outputs high), turns the input NAND's output static high while CLK keeps
+* toggling, and resets the counter (RUN low, RUNB high). Every gate is static
+* CMOS and the POR resistor carries current only while its capacitor charges,
+* so there is no static current from VDD.
+*
+* Wake counter: a 5-bit ripple counter of toggle flip-flops clocked by
+* CLK AND NOT PD AND NOT RUN; the 32nd rising CLK edge wraps bit 4 to 0, whose
+* falling edge clocks a 1 into the RUN flip-flop, and RUN then stops the
+* counter's clock. Counter and RUN flip-flop are reset by PD or the POR.
+*
+* Power-on reset: node PN charges from VDD through a chain of five long PMOS
+* (0.42/8 um, gates at VSS) into a 2 pF MIM capacitor; a Schmitt inverter on PN
+* holds POR high (counter in reset) until PN passes its upper threshold.
+* Time constant: after a 1.8 V supply step PN reaches 63 % in 8.8 us at tt
+* (7.7 us at ff -40 C, 9.4 us at ss -40 C), about 4.4 Mohm with 2 pF. The PMOS
+* are off while VDD is below their threshold, so PN lags further during a ramp:
+* with a 10 us ramp the reset ends at 17.4 us (tt), 26.1 us (ss_cold) and
+* 13.4 us (ff_cold), each after VDD has settled (benches/clkgen_por.sp).
+* Once VDD is steady PN sits at VDD and no current flows. An RC power-on reset
+* needs a supply ramp not much slower than its time constant.
+
+.subckt clkgen CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CKC RUN RUNB VDD VSS
+
+* ---- clkgen_ph: one phase's NOR3, delay taps and output drivers ---------------
+* CI: the clock in this phase's sense (high in its phase); FB: the other phase's
+* late output; outputs PHE, PHEB, PH, PHB and a small copy CKO of PH.
+.subckt clkgen_ph CI FB PD PHE PHEB PH PHB CKO VDD VSS
+* NOR3 (N = NOR of CI, FB, PD): high only when this phase's clock is high,
+* the other phase is off and PD is low. Series PMOS at 2 um keep the rising
+* edge near the falling one; the NOR's low threshold adds to the gap.
+XNN1 N CI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNN2 N FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNN3 N PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNP1 NA CI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNP2 NB FB NA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNP3 N PD NB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Non-overlap delay: a long-channel inverter (L = 3 um, about 1 ns at tt
+* into the next gate; its delay tracks the drivers' across corners) and a
+* strong inverter, so that the early tap E is a stiff node for both the true
+* and the complement path (a weak E delayed the TG path, which loads it more).
+XD1N X1 N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1P X1 N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD2N E X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD2P E X1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Early lead: the same pair from E to the late tap L; PHE leads PH by its
+* delay (>= 0.5 ns at ff_cold).
+XD3N X3 E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD3P X3 E VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD4N L X3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD4P L X3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Early outputs. True: pre-inverter then driver. Complement: always-on TG
+* then driver (the TG's delay stands in for the pre-inverter's).
+* Pre-inverter and TG: 0.5 um / 1.2 um, each drives one driver's gate (about
+* 8 fF) with similar resistance. The TG's PMOS keeps L = 0.15 um: it is always
+* on, with no voltage across it at rest, so it does not leak, and the shorter L
+* keeps the complement path as fast as the true one at ss_cold.
+XEAN EY E VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XEAP EY E VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XETN E VDD EZ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XETP E VSS EZ VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* Drivers for 0.3 pF (switch gates plus wire): NMOS 1.2 um, PMOS 5.5/0.2 um
+* (for close rise and fall at ss_cold) give 10-90 % edges of about 1-1.5 ns
+* at tt and under 2 ns at ss_cold.
+XEDN PHE EY VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XEDP PHE EY VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XEBN PHEB EZ VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XEBP PHEB EZ VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* Late outputs: same structure on tap L.
+XLAN LY L VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLAP LY L VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XLTN L VDD LZ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLTP L VSS LZ VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XLDN PH LY VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XLDP PH LY VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XLBN PHB LZ VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XLBP PHB LZ VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* Comparator clock copy: minimum pre-inverter and a 0.5/1.2 um driver for
+* about 20 fF, with a delay close to PH's.
+XCAN CY L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCAP CY L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCDN CKO CY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCDP CKO CY VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+.ends clkgen_ph
+
+* ---- clkgen_dff: rising-edge D flip-flop with asynchronous reset (R high, RB low:
+* Q = 0). Static master-slave with transmission gates. In reset the master's
+* NAND forces MB = 1 and the slave's NOR forces Q = 0, so the slave node S is 1
+* either way (TG3 passes MB = 1, TG4 passes QN = 1) and Q stays 0 when the
+* reset ends, whatever the clock level.
+* Ports: D C R RB Q QN (QN = NOT Q, the slave's feedback inverter). Minimum-size
+* devices: each node drives one or two gates at 2.56 MHz or slower.
+.subckt clkgen_dff D C R RB Q QN VDD VSS
+* local clock complement
+XCIN CB C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCIP CB C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* master input TG, open while C is low
+XT1N D CB A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P D C A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master NAND2: MB = NAND(A, RB)
+XM1N MB A MX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2N MX RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1P MB A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2P MB RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master feedback inverter and TG, closed while C is high. The two TGs overlap
+* only for the local inverter's delay; L = 0.5 um keeps the feedback weak there.
+XF1N FA MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1P FA MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2N FA C A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P FA CB A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave input TG, open while C is high
+XT3N MB C S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3P MB CB S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave NOR2: Q = NOR(S, R)
+XS1N Q S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2N Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1P SX S VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS2P Q R SX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* slave feedback inverter (its output is QN) and TG, closed while C is low.
+* QN also clocks the next counter bit, so this inverter is not weakened.
+XF2N QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2P QN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT4N QN CB S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT4P QN C S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends clkgen_dff
+
+* ---- input stage ---------------------------------------------------------------
+* PDB = NOT PD (minimum inverter).
+XPIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* CA = NAND(CLK, PDB) = NOT CLK when running, static 1 in PD. 1 um devices:
+* CLK sees about 4 fF behind its 100 ohm; CA drives NOR3 and CB inputs.
+XKN1 CA CLK KA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2 KA PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP1 CA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP2 CA PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CB = NOT CA = CLK AND NOT PD.
+XKN3 CB CA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKP3 CB CA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- the two phases -------------------------------------------------------------
+* Phase 1: NOR of CA (low while CLK is high), PH2 and PD.
+X1 CA PH2 PD PH1E PH1EB PH1 PH1B CKC VDD VSS clkgen_ph
+* Phase 2: NOR of CB (low while CLK is low), PH1 and PD. Its CKO copy is kept
+* for symmetry of the taps' loads and drives only its own wire.
+X2 CB PH1 PD PH2E PH2EB PH2 PH2B CK2N VDD VSS clkgen_ph
+
+* ---- power-on reset ---------------------------------------------------------------
+* Long PMOS chain, gates at VSS: 5 x W/L = 0.42/8 um, about 0.9 Mohm each at
+* tt (from the step response above); five, not more, so that the reset ends
+* soon enough for the 32 wake cycles to follow within the 48 us bench.
+XR0 VDD VSS PR1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR1 PR1 VSS PR2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2 PR2 VSS PR3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR3 PR3 VSS PR4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR4 PR4 VSS PN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 pF MIM, 32 x 32 um (about 2 fF/um2), top plate on PN.
+XCP PN VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Schmitt inverter on PN (6 devices): SB high while PN is low. The feedback
+* pair moves the upper threshold towards VDD, so a slow PN gives one clean edge.
+XSP1 SPA PN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP2 SB PN SPA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP3 SPA SB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1 SB PN SNA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2 SNA PN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3 SNA SB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* POR = SB buffered (two minimum inverters)
+XSI1N PORB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSI1P PORB SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSI2N POR PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSI2P POR PORB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---- counter reset: RST = PD OR POR, RSTB its complement -------------------------
+XRN1 RS0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN2 RS0 POR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP1 RX PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRP2 RS0 POR RX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* RST and RSTB each drive 12 reset gates of the six flip-flops (about 12 fF):
+* 0.5/1 um inverters
+XRIN RST RS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRIP RST RS0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRBP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- wake counter ------------------------------------------------------------------
+* Counter clock CC = NOR(CA, RQ) = CLK AND NOT PD AND NOT RUN (minimum NOR2).
+XCCN1 CC CA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCCN2 CC RQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCCP1 CCX CA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCCP2 CC RQ CCX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Toggle flip-flops (D = QN); bit i+1 is clocked by bit i's QN rising, i.e.
+* by bit i falling: a ripple up-counter.
+XB0 QN0 CC RST RSTB Q0 QN0 VDD VSS clkgen_dff
+XB1 QN1 QN0 RST RSTB Q1 QN1 VDD VSS clkgen_dff
+XB2 QN2 QN1 RST RSTB Q2 QN2 VDD VSS clkgen_dff
+XB3 QN3 QN2 RST RSTB Q3 QN3 VDD VSS clkgen_dff
+XB4 QN4 QN3 RST RSTB Q4 QN4 VDD VSS clkgen_dff
+* RUN flip-flop: D = VDD, clocked when bit 4 falls (the 32nd CLK edge).
+XBR VDD QN4 RST RSTB RQ RQN VDD VSS clkgen_dff
+* Output drivers: RUNB = NOT RQ, RUN = NOT RUNB', each 1/2 um for the
+* integrators' reset switches, the comparator and the DAC (tens of fF).
+XOI1N RQB RQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOI1P RQB RQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XORN RUN RQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XORP RUN RQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOBN RUNB RQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOBP RUNB RQ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire load (estimate): each phase line inside the block to its pin, 5 fF
+CW1 PH1 VSS 5f
+CW2 PH1B VSS 5f
+CW3 PH1E VSS 5f
+CW4 PH1EB VSS 5f
+CW5 PH2 VSS 5f
+CW6 PH2B VSS 5f
+CW7 PH2E VSS 5f
+CW8 PH2EB VSS 5f
+.ends clkgen

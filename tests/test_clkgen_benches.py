@@ -1,0 +1,188 @@
+"""Known-answer tests of the measurement code in the clkgen benches.
+
+benches/clkgen_phase.sp and benches/clkgen_por.sp measure with ngspice control
+code. Here the cell is replaced by a stand-in of ideal sources with edges at
+chosen times (tests/cases/clkgen_standin.sp, clkgen_por_standin.sp), so every
+figure has an answer worked out by hand; variants move one edge, swap an
+order or drop an event. ngspice must be installed: a missing one fails.
+"""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FIG = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def run_bench(bench, standin, tmp_path, vdd=1.8):
+    """Run a bench with a stand-in cell; return (figures, log text)."""
+    text = (ROOT / "benches" / bench).read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace(".include interface.sp",
+                        f".include {ROOT}/benches/interface.sp")
+    deck = tmp_path / "deck.sp"
+    stand = tmp_path / "standin.sp"
+    stand.write_text(standin)
+    deck.write_text(f"{title}\n.param vdd={vdd}\n.include {stand}\n{body}")
+    out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=600)
+    log = out.stdout + out.stderr
+    figs = {m.group(1): float(m.group(2)) for m in FIG.finditer(out.stdout)}
+    return figs, log
+
+
+def standin(name, **subs):
+    """The stand-in's text with .param lines or whole lines replaced."""
+    text = (ROOT / "tests" / "cases" / name).read_text()
+    for key, val in subs.items():
+        if key.startswith("line_"):
+            old, new = val
+            assert old in text, old
+            text = text.replace(old, new)
+        else:
+            pat = re.compile(rf"^\.param {key} = .*$", re.M)
+            assert pat.search(text), key
+            text = pat.sub(f".param {key} = {val}", text)
+    return text
+
+
+PHASE_FIGS = ["nonoverlap_ns", "early_ns", "bskew_ns", "tedge_max_ns",
+              "tedge_min_ns", "ckc_lag_ns", "ckc_fall_lag_ns", "ckc_gap_ns",
+              "run_cycles", "idd_ua", "ipd_ua", "pd_ok"]
+
+
+def test_phase_known_answer(tmp_path):
+    f, log = run_bench("clkgen_phase.sp", standin("clkgen_standin.sp"), tmp_path)
+    assert "ERROR" not in log, log[-2000:]
+    assert f["nonoverlap_ns"] == pytest.approx(2.5, abs=0.02)
+    assert f["early_ns"] == pytest.approx(1.0, abs=0.02)
+    assert f["bskew_ns"] == pytest.approx(0.2, abs=0.02)
+    assert f["tedge_max_ns"] == pytest.approx(1.6, abs=0.02)
+    assert f["tedge_min_ns"] == pytest.approx(0.8, abs=0.02)
+    assert f["ckc_lag_ns"] == pytest.approx(-0.3, abs=0.02)
+    assert f["ckc_fall_lag_ns"] == pytest.approx(-0.3, abs=0.02)
+    assert f["ckc_gap_ns"] == pytest.approx(2.8, abs=0.02)
+    assert f["run_cycles"] == 32
+    assert f["idd_ua"] == pytest.approx(7.0, rel=0.02)
+    assert f["ipd_ua"] == pytest.approx(1.0, rel=0.02)
+    assert f["pd_ok"] == 1
+
+
+def test_phase_worst_taken_from_phase_2(tmp_path):
+    # the other order: PH1E rises (50 %) at +4.0 ns and PH2 falls at +2.0 ns
+    # after the CLK rise, a 2.0 ns gap, now less than the 2.5 ns at the CLK
+    # fall; phase 2's early lead (2.0 - 1.5 = 0.5 ns) is now the smaller
+    s = standin("clkgen_standin.sp", s1er="3.5n", s2f="1.5n")
+    f, log = run_bench("clkgen_phase.sp", s, tmp_path)
+    assert f["nonoverlap_ns"] == pytest.approx(2.0, abs=0.02)
+    assert f["early_ns"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_phase_early_edge_swapped(tmp_path):
+    # PH1E falls 1 ns AFTER PH1: the lead must read negative
+    s = standin("clkgen_standin.sp", s1ef="3n")
+    f, log = run_bench("clkgen_phase.sp", s, tmp_path)
+    assert f["early_ns"] == pytest.approx(-1.0, abs=0.02)
+    assert f["nonoverlap_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_phase_run_after_16_edges(tmp_path):
+    s = standin("clkgen_standin.sp", line_run=(
+        "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd})",
+        "VRUN RUN VSS PWL(0 0 7.5u 0 7.501u {vdd})"))
+    f, log = run_bench("clkgen_phase.sp", s, tmp_path)
+    assert f["run_cycles"] == 16
+
+
+def test_phase_pd_state_wrong(tmp_path):
+    # RUNB low during power-down: pd_ok must read 0
+    s = standin("clkgen_standin.sp", line_b=(
+        "VRUNB RUNB VSS PWL(0 {vdd} 13.5u {vdd} 13.501u 0)", "VRUNB RUNB VSS 0"))
+    f, log = run_bench("clkgen_phase.sp", s, tmp_path)
+    assert f["pd_ok"] == 0
+
+
+def test_phase_missing_edge_fails(tmp_path):
+    s = standin("clkgen_standin.sp", line_p2=(
+        "VP2 PH2 VSS PULSE(0 {vdd} {tfs+s2r} 1n 1n {trs+tclk+s2f-tfs-s2r-1n} {tclk})",
+        "VP2 PH2 VSS 0"))
+    f, log = run_bench("clkgen_phase.sp", s, tmp_path)
+    assert "ERROR" in log
+    for name in PHASE_FIGS:
+        assert name not in f
+
+
+def test_phase_run_never_rises_fails(tmp_path):
+    s = standin("clkgen_standin.sp", line_run=(
+        "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd})", "VRUN RUN VSS 0"))
+    f, log = run_bench("clkgen_phase.sp", s, tmp_path)
+    assert "ERROR" in log
+    assert "run_cycles" not in f
+
+
+POR_FIGS = ["por_us", "por_vdd", "run_early", "run_cycles_por"]
+
+
+def test_por_known_answer(tmp_path):
+    f, log = run_bench("clkgen_por.sp", standin("clkgen_por_standin.sp"), tmp_path)
+    assert "ERROR" not in log, log[-2000:]
+    assert f["por_us"] == pytest.approx(12.0, abs=0.01)
+    assert f["por_vdd"] == pytest.approx(1.8, abs=0.01)
+    assert f["run_early"] == 0
+    assert f["run_cycles_por"] == 32
+
+
+def test_por_known_answer_low_supply(tmp_path):
+    f, log = run_bench("clkgen_por.sp", standin("clkgen_por_standin.sp"),
+                       tmp_path, vdd=1.62)
+    assert f["por_vdd"] == pytest.approx(1.62, abs=0.01)
+    assert f["run_cycles_por"] == 32
+
+
+def test_por_run_after_15_edges(tmp_path):
+    # RUN rises (50 %) at 18.0005 us: edges k = 31..45 lie between, and RUN is
+    # high before the 32nd edge
+    s = standin("clkgen_por_standin.sp", trun="18u")
+    f, log = run_bench("clkgen_por.sp", s, tmp_path)
+    assert f["run_cycles_por"] == 15
+    assert f["run_early"] == 1
+
+
+def test_por_early_glitch_seen(tmp_path):
+    # RUN high from 5 to 6 us, VDD 0.9-1.08 V: counted
+    s = standin("clkgen_por_standin.sp", line_run=(
+        "VRUN RUN VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
+        "VRUN RUN VSS PWL(0 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0 {trun} 0 {trun+1n} {vdd})"))
+    f, log = run_bench("clkgen_por.sp", s, tmp_path)
+    assert f["run_early"] == 1
+    assert f["run_cycles_por"] == 32
+
+
+def test_por_glitch_below_06v_ignored(tmp_path):
+    # RUN high from 2 to 3 us, VDD 0.36-0.54 V: below the 0.6 V floor
+    s = standin("clkgen_por_standin.sp", line_run=(
+        "VRUN RUN VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
+        "VRUN RUN VSS PWL(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 {trun} 0 {trun+1n} {vdd})"))
+    f, log = run_bench("clkgen_por.sp", s, tmp_path)
+    assert f["run_early"] == 0
+
+
+def test_por_stuck_run_reads_early(tmp_path):
+    # RUN high from 5 us and never falls: early, and no edge count
+    s = standin("clkgen_por_standin.sp", line_run=(
+        "VRUN RUN VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
+        "VRUN RUN VSS PWL(0 0 5u 0 5.001u {vdd})"))
+    f, log = run_bench("clkgen_por.sp", s, tmp_path)
+    assert f["run_early"] == 1
+    assert "run_cycles_por" not in f
+    assert "ERROR" in log
+
+
+def test_por_reset_never_ends_fails(tmp_path):
+    s = standin("clkgen_por_standin.sp", tpor="60u")
+    f, log = run_bench("clkgen_por.sp", s, tmp_path)
+    assert "ERROR" in log
+    for name in POR_FIGS:
+        assert name not in f

@@ -40,6 +40,6 @@ RDB db_s db 100
 .control
 run
 let y1 = v(y1p) - v(y1n)
-wrdata y1.txt y1 v(ph1) v(ph2)
+wrdata y1.txt y1 v(ph1e) v(ph2e)
 .endc
 .end

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Settling of int1's output in both phases: the measurement code of int1_step.
 
-The deck writes (wrdata) time, y1 (differential), PH1 and PH2. The step cycle is
-the first phase 2 that starts after --tstep; in it y1 takes the full-scale step,
-and in the phase 1 that follows int2's Cs2 samples y1 and pulls it (R2).
+The deck writes (wrdata) time, y1 (differential), PH1E and PH2E: the early
+phases, whose falling edges open the top-plate switches and so end each phase's
+charge transfer (the late phases fall 1-2 ns later, and the charge that the
+opening switch injects is no part of the settling). The step cycle is the first
+phase 2 that starts after --tstep; in it y1 takes the full-scale step, and in
+the phase 1 that follows int2's Cs2 samples y1 and pulls it (R2).
 
 For each of the two phases:
-  final    = y1 at the end of the phase (the last sample before the phase falls);
+  final    = y1 at the end of the phase (2 ns before PHxE crosses vdd/2);
              a phase whose y1 still moves by more than the band over its last
              10 ns has not settled, and the script fails
   step     = final of phase 2 minus the held y1 1 ns before phase 2 rises
@@ -46,8 +49,12 @@ def edges(t, v, level, rising=True):
     return np.array([t[i] + (t[i + 1] - t[i]) * (level - v[i]) / (v[i + 1] - v[i]) for i in idx])
 
 
+GUARD = 2e-9   # the window ends this long before PHxE crosses vdd/2: its edge takes about 1 ns,
+               # and the switch starts to inject charge before its gate is half way down
+
+
 def phase_window(t, ph, vdd, after):
-    """(start, end) of the first high pulse of ph that starts after `after`."""
+    """(start, end - GUARD) of the first high pulse of ph that starts after `after`."""
     ups = edges(t, ph, vdd / 2, True)
     ups = ups[ups > after]
     if ups.size == 0:
@@ -56,7 +63,7 @@ def phase_window(t, ph, vdd, after):
     downs = downs[downs > ups[0]]
     if downs.size == 0:
         raise ValueError("the phase never ends in the record")
-    return ups[0], downs[0]
+    return ups[0], downs[0] - GUARD
 
 
 def settling(t, y, start, end, step, tol):

@@ -19,10 +19,11 @@ XDAC d db ph1 ph1b ph2 ph2b vrefp vrefn vcm s1p s1n d2p d2n vdd vss dac
 CY2P y2p vss 20f
 CY2N y2n vss 20f
 
-* Clock rising edges at tclk/2 + k*tclk; the first cycle after reset is k = 33
-* (RUN rises 32 edges after PD falls at tpd = 1 us). Cycles 33-35 integrate
-* -0.1 V each; the step cycle is 36. settle.py prints the held y1 before the step.
-.param kstep = 36
+* Clock rising edges at tclk/2 + k*tclk; RUN rises on edge 34, the 32nd after
+* PD falls at tpd = 1 us, and cycle 34 is the first to integrate. Cycles 34-36
+* integrate -0.1 V each; the step cycle is 37. settle.py prints the held y1
+* before the step (y1_start_v).
+.param kstep = 37
 .param tk = {tclk/2 + kstep*tclk}
 * x: 0 until 50 ns before the step cycle's phase 1, then +FS (0.5 V diff), 1 ns edge.
 VXP xp_s 0 PWL(0 {vcm_in} {tk-50n} {vcm_in} {tk-49n} {vcm_in+0.25})

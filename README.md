@@ -28,7 +28,40 @@ a = b = 0.5 gives 0.76 V and 0.68 V, beyond the +-0.4 V in which the OTAs are
 linear at 1.62 V. `python3 design/gains.py --check` reads the unit counts from
 the netlists and fails unless both transfers are exactly the targets.
 
-RESULTS_TABLE
+## Results
+
+From the whole sign-off run of this landing (`signoff run signoff/docsdm.toml`,
+2026-12-20, verdict SIGNOFF OPEN once `signoff/pending` was complete), except
+int1_step, which was rerun at each corner with `signoff sim` after its step cycle
+moved so that y1 starts from -0.30 V. Every figure comes from the transistor-level
+schematic (SPICE of `cells/` with estimated wire loads): nothing is extracted
+yet and the model is not built, so no figure comes from either.
+
+| row | figure | limit | corners | worst (where) | from | status |
+|---|---|---|---|---|---|---|
+| ota1_gain | ota1_dc.gain_min_db | >= 60 dB | all five | 68.21 dB (ss_hot) | schematic (spec: extracted) | met on the schematic; extraction pending |
+| ota1_gain_mc | ota1_dc.gain_min_db, 30 seeds | >= 54 dB | ss_cold, ss_hot | 64.94 dB (ss_cold, seed 6) | schematic | met |
+| int1_settle | int1_step.settle_ns | <= 150 ns | all five | 87.9 ns (ss_cold; phase 2 87.9, phase 1 30.6) | schematic (spec: extracted) | met on the schematic; extraction pending |
+| dc_transfer | mod_dc.err_pctfs, dcin -0.5, 0, 0.5 | <= 2 % FS | all five | 0.048 % FS | schematic | met |
+| main_tt | mod_sine.gain_err_pctfs | <= 2 % FS | tt | 0.111 % FS | schematic | met |
+| idd | mod_sine.idd_ma | <= 0.6 mA | tt | 0.177 mA | schematic | met |
+| ota1_pm, ota1_cm_pm | ota1_ac.pm_deg, cm_pm_deg | >= 45 deg | all five | 82.2 deg, 90.0 deg (ff_cold) | schematic | met |
+| ota2_pm, ota2_cm_pm | ota2_ac.pm_deg, cm_pm_deg | >= 45 deg | all five | 64.8 deg (ss_cold), 71.3 deg (tt) | schematic | met |
+| bias_start | startup.start_us | <= 10 us | all five | 0.91 us (ss_cold) | schematic | met |
+| ipd_stretch (stretch) | pd.ipd_ua at 85 C | <= 1 uA | all five | 0.273 uA (ff), decimator not included | schematic | met, stretch |
+| sndr, sndr_stretch | sndr.sndr_db | >= 74 dB (80) | ss_cold, ss_hot | - | model | not built: pending |
+| model_agree | model_agree.agree_pct | <= 10 % | all five | - | model | not built: pending |
+| sinc3_bench, sinc3_reset, sinc3_route, sinc3_setup, sinc3_hold | sinc3_* | 0 / >= 0 | tt | - | logic | not built: pending |
+| coef_exact (project) | coef.coef_err_pct | <= 0.5 % | tt | 0.085 % | schematic | met |
+| power_on_reset (project) | clkgen_por.run_early | 0 | all five | 0 | schematic | met |
+| wake_cycles (project) | clkgen_phase.run_cycles | 32 | all five | 32 | schematic | met |
+| nonoverlap, early_edge (project) | clkgen_phase | 1-10 ns; >= 0.5 ns | all five | 1.67 ns, 0.82 ns (ff_cold) | schematic | met |
+| cmp_resolve (project) | cmp_res.t_res_ns | <= 20 ns | all five | 1.93 ns (ss_cold) | schematic | met |
+
+The planted fault `cd2_no_phase1_level` (Cd2 without its phase-1 level, review
+R3) turned coef_exact from met to 72.5 %: caught. The row cm_at_run (wake deck,
+R7) was added after that run; `signoff sim` at tt read 2.5 cycles after RUN
+(bar 32), with a 43 mV common-mode kick when the reset switches open.
 
 ## Set-up
 

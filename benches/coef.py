@@ -24,6 +24,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import settle  # noqa: E402  (its reader of wrdata records)
+
 VREF = 0.5
 SKIP = 4        # cycles after RUN left out of the fit (the loop leaving reset)
 CYCLES = 48     # cycles fitted
@@ -61,16 +64,7 @@ def held_values(t, signals, ph1, vdd, t_first, count):
 
 
 def analyse(record, vdd):
-    path = Path(record)
-    if not path.is_file():
-        raise ValueError(f"no record {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable record: {error}") from None
-    if data.shape[1] != 12:
-        raise ValueError(f"{path}: {data.shape[1]} columns; time/y1, y2, PH1, x, Q, RUN (12) expected")
-    t, y1, y2, ph1, x, q, run = (data[:, 0], *(data[:, k] for k in (1, 3, 5, 7, 9, 11)))
+    t, y1, y2, ph1, x, q, run = settle.read_columns(record, 6)     # y1, y2, PH1, x, Q, RUN
     if not (run > vdd / 2).any():
         raise ValueError("RUN never rises")
     t_run = t[np.argmax(run > vdd / 2)]

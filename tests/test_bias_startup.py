@@ -5,47 +5,22 @@ written out (ideal sources: a test input, not a design) and runs the bench's own
 unchanged, in ngspice at tt, 1.8 V, 27 C.
 """
 
-import os
-import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import ngspice_run
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup.sp"
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 STANDINS = ["ramp2_pd3", "ramp3_pd2", "overshoot", "dead", "no_pd"]
 
 
 def run_deck(deck, cell, folder):
     """Runs the deck with `cell` as its bias cell; returns (exit code, figures, log)."""
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set: the check cannot run"
-    assert shutil.which("ngspice"), "ngspice is missing: the check cannot run"
-    lines = deck.read_text().splitlines()
-    text = "\n".join([
-        "* test run of " + deck.name,
-        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        ".param vdd=1.8",
-        ".temp 27",
-        f".include {cell}",
-    ] + lines[1:]) + "\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.sp"
-    path.write_text(text)
-    proc = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
-    log = proc.stdout + proc.stderr
-    figures = {}
-    for line in log.splitlines():
-        m = FIGURE.match(line.strip())
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return proc.returncode, figures, log
+    return ngspice_run.run_deck(deck, folder, includes=[cell])
 
 
 @pytest.fixture(scope="module")

@@ -7,29 +7,20 @@ figure has an answer worked out by hand; variants move one edge, swap an
 order or drop an event. ngspice must be installed: a missing one fails.
 """
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import ngspice_run
+
 ROOT = Path(__file__).resolve().parents[1]
-FIG = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
 def run_bench(bench, standin, tmp_path, vdd=1.8):
     """Run a bench with a stand-in cell; return (figures, log text)."""
-    text = (ROOT / "benches" / bench).read_text()
-    title, body = text.split("\n", 1)
-    body = body.replace(".include interface.sp",
-                        f".include {ROOT}/benches/interface.sp")
-    deck = tmp_path / "deck.sp"
     stand = tmp_path / "standin.sp"
     stand.write_text(standin)
-    deck.write_text(f"{title}\n.param vdd={vdd}\n.include {stand}\n{body}")
-    out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=600)
-    log = out.stdout + out.stderr
-    figs = {m.group(1): float(m.group(2)) for m in FIG.finditer(out.stdout)}
+    _, figs, log = ngspice_run.run_deck(ROOT / "benches" / bench, tmp_path, includes=[stand], vdd=vdd, kit_models=False)
     return figs, log
 
 

@@ -6,19 +6,16 @@ ngspice at tt, 1.8 V, 27 C, with the project's tg and bias cells around it.
 """
 
 import math
-import os
-import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import ngspice_run
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dac_levels.sp"
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 # Cs1 load of the bench: MIM 22.4 x 22.4 um, 1.017 pF at tt (ngspice .ac of the kit
 # model); the reference's 20 ohm is in series with the stand-in's resistor.
 C_LOAD = 1.017e-12
@@ -26,37 +23,8 @@ C_LOAD = 1.017e-12
 
 def run_deck(cell, folder, rs1="1k", rs2="1k"):
     """Runs the deck with `cell` as its dac cell; returns (exit code, figures, log)."""
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set: the check cannot run"
-    assert shutil.which("ngspice"), "ngspice is missing: the check cannot run"
-    lines = DECK.read_text().splitlines()
-    body = [line.replace(".include benches/interface.sp",
-                         f".include {ROOT / 'benches' / 'interface.sp'}") for line in lines[1:]]
-    text = "\n".join([
-        "* test run of " + DECK.name,
-        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        ".param vdd=1.8",
-        ".temp 27",
-        f".param rs1={rs1} rs2={rs2}",
-        f".include {ROOT / 'cells' / 'tg.spice'}",
-        f".include {ROOT / 'cells' / 'bias.spice'}",
-        f".include {cell}",
-    ] + body) + "\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.sp"
-    path.write_text(text)
-    proc = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
-    log = proc.stdout + proc.stderr
-    figures = {}
-    for line in log.splitlines():
-        m = FIGURE.match(line.strip())
-        if m:
-            try:
-                figures[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return proc.returncode, figures, log
+    return ngspice_run.run_deck(DECK, folder, params=[("rs1", rs1), ("rs2", rs2)],
+                                includes=[ROOT / "cells" / "tg.spice", ROOT / "cells" / "bias.spice", cell])
 
 
 @pytest.fixture(scope="module")

@@ -4,43 +4,25 @@ The deck runs unchanged but for its OTA, replaced by tests/cases/ota_ideal_stand
 in ngspice at tt, 1.8 V, 27 C (about 20 s a case).
 """
 
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import ngspice_run
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota1_dc.sp"
 STANDIN = ROOT / "tests" / "cases" / "ota_ideal_standin.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def run(tmp, a0, apos, aneg):
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set: the check cannot run"
-    assert shutil.which("ngspice"), "ngspice is missing: the check cannot run"
-    text = DECK.read_text()
-    assert re.search(r"(?m)^XO .* ota1$", text), "the deck's OTA instance line has changed"
-    text = re.sub(r"(?m)^(XO .*) ota1$", r"\1 ota_ideal", text)
-    lines = text.split("\n")
-    deck = "\n".join([lines[0], f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".param vdd=1.8", ".temp 27",
-                      f".include {ROOT}/cells/bias.spice", f".include {STANDIN}",
-                      f".param a0={a0} apos={apos} aneg={aneg}"] + lines[1:])
-    tmp.mkdir(parents=True, exist_ok=True)
-    (tmp / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp, capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in (done.stdout + done.stderr).split("\n"):
-        m = FIGURE.match(line.strip())
-        if m:
-            try:
-                figures[m[1]] = float(m[2])
-            except ValueError:
-                pass
+    def to_standin(body):
+        assert re.search(r"(?m)^XO .* ota1$", body), "the deck's OTA instance line has changed"
+        return re.sub(r"(?m)^(XO .*) ota1$", r"\1 ota_ideal", body)
+    _, figures, _ = ngspice_run.run_deck(DECK, tmp, includes=[ROOT / "cells" / "bias.spice", STANDIN],
+                                         params=[("a0", a0), ("apos", apos), ("aneg", aneg)], edit=to_standin)
     return figures
 
 

@@ -30,12 +30,11 @@ the netlists and fails unless both transfers are exactly the targets.
 
 ## Results
 
-From the whole sign-off run of this landing (`signoff run signoff/docsdm.toml`,
-2026-12-20, verdict SIGNOFF OPEN once `signoff/pending` was complete), except
-int1_step, which was rerun at each corner with `signoff sim` after its step cycle
-moved so that y1 starts from -0.30 V. Every figure comes from the transistor-level
-schematic (SPICE of `cells/` with estimated wire loads): nothing is extracted
-yet and the model is not built, so no figure comes from either.
+From the whole sign-off run that `.ci/run` made on a clean clone of this landing
+(`signoff run signoff/docsdm.toml`, 2026-12-20: SIGNOFF OPEN, 30.7 minutes on 8
+cores). Every figure comes from the transistor-level schematic (SPICE of
+`cells/` with estimated wire loads): nothing is extracted yet and the model is
+not built, so no figure comes from either.
 
 | row | figure | limit | corners | worst (where) | from | status |
 |---|---|---|---|---|---|---|
@@ -57,11 +56,12 @@ yet and the model is not built, so no figure comes from either.
 | wake_cycles (project) | clkgen_phase.run_cycles | 32 | all five | 32 | schematic | met |
 | nonoverlap, early_edge (project) | clkgen_phase | 1-10 ns; >= 0.5 ns | all five | 1.67 ns, 0.82 ns (ff_cold) | schematic | met |
 | cmp_resolve (project) | cmp_res.t_res_ns | <= 20 ns | all five | 1.93 ns (ss_cold) | schematic | met |
+| cm_at_run (project) | wake.cm_cycles | <= 32 cycles | all five | 3.5 cycles (ss_cold), after a 56 mV kick when the reset opens | schematic | met |
 
 The planted fault `cd2_no_phase1_level` (Cd2 without its phase-1 level, review
-R3) turned coef_exact from met to 72.5 %: caught. The row cm_at_run (wake deck,
-R7) was added after that run; `signoff sim` at tt read 2.5 cycles after RUN
-(bar 32), with a 43 mV common-mode kick when the reset switches open.
+R3) turns coef_exact from met to failed (72.5 % in a `signoff sim` of the patched
+copy at tt): caught in the same run. `make run` remakes `docs/mod_sine_tt.png`
+(benches/plot_run.py) from its mod_sine run at tt.
 
 ## Set-up
 

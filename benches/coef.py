@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import settle  # noqa: E402  (its reader of wrdata records)
+import settle  # noqa: E402  (its reader of wrdata records and its edge finder)
 
 VREF = 0.5
 SKIP = 4        # cycles after RUN left out of the fit (the loop leaving reset)
@@ -48,13 +48,15 @@ def fit(y1, y2, x, v):
             "coef_err_pct": 100 * max(abs(b1 / a1 - 1), abs(b2 / (2 * a1 * a2) - 1))}
 
 
-def held_values(t, signals, ph1, vdd, t_first, count):
-    """Each signal 5 ns before the end of each of `count` phase-1 pulses that start after t_first."""
-    half = vdd / 2
-    ups = t[1:][(ph1[:-1] < half) & (ph1[1:] >= half)]
-    downs = t[1:][(ph1[:-1] >= half) & (ph1[1:] < half)]
+def held_values(t, signals, ph1, vdd, t_run, skip, count):
+    """Each signal 5 ns before the end of `count` phase-1 pulses, from the (skip+1)-th after t_run."""
+    ups = settle.edges(t, ph1, vdd / 2, True)
+    ups = ups[ups > t_run]
+    if ups.size <= skip:
+        raise ValueError("too few cycles after RUN")
+    downs = settle.edges(t, ph1, vdd / 2, False)
     ends = []
-    for up in ups[ups > t_first]:
+    for up in ups[skip:]:
         after = downs[downs > up]
         if after.size:
             ends.append(after[0] - 5e-9)
@@ -68,11 +70,7 @@ def analyse(record, vdd):
     if not (run > vdd / 2).any():
         raise ValueError("RUN never rises")
     t_run = t[np.argmax(run > vdd / 2)]
-    ups = t[1:][(ph1[:-1] < vdd / 2) & (ph1[1:] >= vdd / 2)]
-    ups = ups[ups > t_run]
-    if ups.size <= SKIP:
-        raise ValueError("too few cycles after RUN")
-    h1, h2, hx, hq = held_values(t, (y1, y2, x, q), ph1, vdd, ups[SKIP] - 1e-9, CYCLES + 1)
+    h1, h2, hx, hq = held_values(t, (y1, y2, x, q), ph1, vdd, t_run, SKIP, CYCLES + 1)
     if np.any((hq > 0.2 * vdd) & (hq < 0.8 * vdd)):
         raise ValueError("Q is between the rails at a sampling instant")
     v = np.where(hq > vdd / 2, 1.0, -1.0)

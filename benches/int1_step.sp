@@ -3,8 +3,8 @@ int1_step: first integrator's settling, loaded by the second, in both phases (R2
 * comparator's decision is forced (D = 1, v = +1) so that y1 walks to -0.3 V in
 * three cycles after RUN, then the largest step: x = +FS with v = -1 (y1 += 0.2 V).
 * benches/settle.py prints settle_ph2_ns (the phase-2 step), settle_ph1_ns (the
-* phase-1 recovery from Cs2's sampling load), settle_ns (the later) and the slew
-* times. 0.1 % of the step.
+* phase-1 recovery from Cs2's sampling load), settle_ns (the later) and each
+* phase's t90 (slewing plus the first linear decade). 0.1 % of the step.
 .option num_threads=1
 .include interface.sp
 .include ../cells/int1.spice

@@ -14,8 +14,7 @@ For each of the two phases:
              10 ns has not settled, and the script fails
   step     = final of phase 2 minus the held y1 1 ns before phase 2 rises
   settle   = time from the phase's rising edge to the last instant at which
-             |y1 - final| exceeded tol * |step| (step = final of phase 2 minus y1
-             at the start of phase 2)
+             |y1 - final| exceeded tol * |step|
   t90      = time from the rising edge until y1 is last outside 10 % of the
              step around final: the slewing part plus the first linear decade
 settle_ns is the later of the two phases' settling times.

@@ -59,7 +59,7 @@ not built, so no figure comes from either.
 | cm_at_run (project) | wake.cm_cycles | <= 32 cycles | all five | 3.5 cycles (ss_cold), after a 56 mV kick when the reset opens | schematic | met |
 
 The planted fault `cd2_no_phase1_level` (Cd2 without its phase-1 level, review
-R3) turns coef_exact from met to failed (72.5 % in a `signoff sim` of the patched
+R3) turns coef_exact from met to failed (66.4 % in a `signoff sim` of the patched
 copy at tt): caught in the same run. `make run` remakes `docs/mod_sine_tt.png`
 (benches/plot_run.py) from its mod_sine run at tt.
 

@@ -11,7 +11,7 @@ extracted yet. A finding whose part is not built yet says so.
 |---|---|---|---|
 | R1 main_tt flaky with a plain transform | `benches/bitstream.py` (128-tap triangle, least-squares DC + fundamental at fs/256, divided by the triangle's gain 0.808, magnitude only); `tests/test_bitstream.py` on the ideal loop (a1 = 1/5, a2 = 1/2, b2 = 1/5) | worst 0.125 % FS over 64 start phases (bar 0.3 %); a half-amplitude input reads -50.0 %; short and non-binary records fail; main_tt on transistors 0.105 % FS | pytest (model-free, Python ideal loop); `signoff sim ... mod_sine --corner tt` (schematic) |
 | R2 int1 settling seen in one phase only | `benches/int1_step.sp` + `benches/settle.py` print settle_ph2_ns and settle_ph1_ns, settle_ns the later; `tests/test_settle.py` picks the worse in both orders | both phases printed at every corner, e.g. ss_hot 71.4 / 20.6 ns, ff_cold 53.3 / 18.3 ns (phase 2 / phase 1). A copy with int2's Cs2 removed moved the phase-1 figure from 11.3 to 0 ns at tt | `signoff sim ... int1_step` (schematic); the Cs2-removed copy was run once by hand, not in CI |
-| R3 exactness checked on counts, not charge | plate levels per phase in the headers of `cells/int1_sc.spice`, `int2_sc.spice`, `dac.spice`; coefficient bench `benches/coef.sp` + `benches/coef.py` (least squares on per-cycle steps); row coef_exact (0.5 %); fault `cd2_no_phase1_level` | a1 = 0.19981, b1 = 0.19985, a2 = 0.7139, b2 = 0.28541: b1/a1 = 1.0002, b2/(2 a1 a2) = 1.0004 (0.04 %); with Cd2's phase-1 switches removed 72.5 %, caught | `signoff sim ... coef --corner tt` (schematic); the fault in `signoff run` |
+| R3 exactness checked on counts, not charge | plate levels per phase in the headers of `cells/int1_sc.spice`, `int2_sc.spice`, `dac.spice`; coefficient bench `benches/coef.sp` + `benches/coef.py` (least squares on per-cycle steps); row coef_exact (0.5 %); fault `cd2_no_phase1_level` | a1 = 0.19981, b1 = 0.19985, a2 = 0.7139, b2 = 0.28541: b1/a1 = 1.0002, b2/(2 a1 a2) = 1.0004 (0.04 %); with Cd2's phase-1 switches removed 66.4 %, caught | `signoff sim ... coef --corner tt` (schematic); the fault in `signoff run` |
 | R4 ota1_dc neither extracted nor resolved | `benches/ota1_dc.sp`: 9 levels over +-0.4 V plus +-0.39/0.40/0.41, gain between adjacent levels, reltol 1e-6; `tests/test_ota1_dc_extraction.py` on an ideal amplifier | a known gain of 1000 reads 60.0 dB, 500 reads 53.98 dB; reltol 1e-6 and 1e-7 agreed within 0.001 dB at tt, ss_cold and ss_hot (bench then fed by an ideal 10 uA IB; not rerun since IB comes from the bias cell). Not extracted: ota1 is not drawn yet (pending int1-layout) | pytest (ngspice, stand-in amplifier); `signoff sim ... ota1_dc` (schematic) |
 | R5 output CM 0.9 V starves the PMOS stack | VOCM = 0.8 V from the bias cell's string; ota1_dc prints gain_neg_db and gain_pos_db | ends within 0.01 dB of each other at every corner: ss_cold 69.31 / 69.31 dB, ss_hot 68.21 / 68.21 dB (gain_neg / gain_pos) | `signoff run` (schematic) |
 | R6 AC decks have no operating point | `benches/ota1_ac.sp`, `ota2_ac.sp`: bench-only DC paths (1e9 H inductors, docs/notes/ota-ac-dc-paths.md, since 1 Tohm lost to switch leakage), print CM error and least vds-vdsat, print pm_deg = 0 when out | CM error 1.3-3.6 mV, least vds-vdsat 109-210 mV at all corners; a 0.3 V error in the bench's DC level printed pm_deg = 0 and failed the row. The comparison with a clocked small-step overshoot at ff_cold and ss_cold was not run | `signoff sim ... ota1_ac/ota2_ac` at each corner (schematic) |

@@ -16,7 +16,7 @@ run:
 	$(MAKE) plot
 
 plot:
-	$(PYTHON) benches/plot_run.py build/signoff/docsdm.sim.mod_sine docs/mod_sine_tt.png
+	$(PYTHON) benches/plot_run.py build/signoff/docsdm.sim.mod_sine doc/mod_sine_tt.png
 
 test: pytest gains signoff pending
 

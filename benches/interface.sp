@@ -34,8 +34,8 @@ RPD pd_s pd 100
 * Time step (largest internal step; ngspice takes min(tstep, tstop/50)): 5 ns.
 * Edges are resolved by the sources' breakpoints and truncation-error control;
 * at 5 ns the held y1 and y2 agree with a 1 ns run within 0.1 mV, at half its
-* cost (docs/notes/timestep.md); 0.5 ns cost 3 s a modulator cycle.
+* cost (doc/notes/timestep.md); 0.5 ns cost 3 s a modulator cycle.
 .param tstep = 5n
 * Gear integration: with the trapezoidal rule, 5 ns steps rang point to point
-* (+-0.3 mV on y1 for 150 ns after each step, docs/notes/trap-ringing.md).
+* (+-0.3 mV on y1 for 150 ns after each step, doc/notes/trap-ringing.md).
 .option method=gear

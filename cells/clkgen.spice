@@ -14,7 +14,7 @@
 *
 * Every PMOS but the always-on TGs has L = 0.2 um: at L = 0.15 um an off pfet_01v8 leaks about
 * 57 nA per um at ff, 85 C (0.13 nA at 0.2 um), and the block leaked 1.7 uA in
-* power-down (docs/notes/clkgen-pd-leakage.md).
+* power-down (doc/notes/clkgen-pd-leakage.md).
 *
 * Power-down: PD high forces both NOR3 outputs low (all phases and CKC low, B
 * outputs high), turns the input NAND's output static high while CLK keeps

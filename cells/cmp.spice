@@ -60,7 +60,7 @@ XP4 DP CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2
 * in every precharge, so the load on OM and OP does not depend on the last
 * decision; a NAND gate straight on OM/OP couples its output's state back
 * through its gate-drain capacitance and gave more than 1 mV of hysteresis
-* (docs/notes/cmp-hysteresis.md). Minimum first stage: about 2 fF on OM, OP.
+* (doc/notes/cmp-hysteresis.md). Minimum first stage: about 2 fF on OM, OP.
 XAN1 SM OM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAP1 SM OM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XAN2 SP OP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

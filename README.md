@@ -60,7 +60,7 @@ not built, so no figure comes from either.
 
 The planted fault `cd2_no_phase1_level` (Cd2 without its phase-1 level, review
 R3) turns coef_exact from met to failed (66.4 % in a `signoff sim` of the patched
-copy at tt): caught in the same run. `make run` remakes `docs/mod_sine_tt.png`
+copy at tt): caught in the same run. `make run` remakes `doc/mod_sine_tt.png`
 (benches/plot_run.py) from its mod_sine run at tt.
 
 ## Set-up
@@ -88,4 +88,4 @@ calls `make test`.
 - `signoff/` the locked limits (a copy), the configuration and the open items.
 - `tests/` pytest for the measurement code and the gain check; `tests/faults/`
   planted faults.
-- `docs/` the review table (`review.md`), design notes (`notes/`) and plots.
+- `doc/` the review table (`review.md`), design notes (`notes/`) and plots.

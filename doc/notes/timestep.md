@@ -12,4 +12,4 @@ the blocks (ota2 and dac then still stand-ins in a scratch deck, not in the
 project): a 77-cycle window took 145 s at 1 ns and 74 s at 5 ns, and the held
 values of y1 and y2 at each phase 1 agreed within 0.1 mV (the two runs' RUN
 edges fell one clock cycle apart; the comparison is aligned on RUN). The cost a
-cycle with every block on transistors is recorded in docs/notes/run-budget.md.
+cycle with every block on transistors is recorded in doc/notes/run-budget.md.

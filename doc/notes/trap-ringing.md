@@ -9,7 +9,7 @@ runs an hour earlier had read 68 ns and 0.04 %.
 time step to the next (+0.66, -0.66, +0.54, -0.54 mV ...), decaying over 150 ns
 after each step, and so did the summing nodes, the OTA's bias nodes and even
 VREFP behind its 20 ohm. That is the trapezoidal rule ringing on stiff nodes once
-the step grew to 5 ns (docs/notes/timestep.md). With ideal VCM and VOCM sources
+the step grew to 5 ns (doc/notes/timestep.md). With ideal VCM and VOCM sources
 in a scratch copy of the tt deck the ringing was unchanged, which ruled out the
 reference string.
 

@@ -44,7 +44,4 @@ XCi1n_u7 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCi1n_u8 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCi1n_u9 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCi1n_u10 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-* top-plate runs inside the array (estimates, until drawn)
-CWT1P T1P VSS 15f
-CWT1N T1N VSS 15f
 .ends int1_sc

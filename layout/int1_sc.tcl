@@ -1,0 +1,278 @@
+# int1_sc layout
+
+drc off
+
+# drawing helpers (um)
+proc grid {v} {
+    return [format %.3fum [expr {round($v * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+array set cut {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+array set lower {mcon li via1 m1 via2 m2 via3 m3}
+array set upper {mcon m1 via1 m2 via2 m3 via3 m4}
+
+# Paint the metals before the cut, so that the contact stays whole.
+proc via {type x y} {
+    set h [expr {$::cut($type) / 2.0}]
+    set g [expr {$h + 0.06}]
+    if {$type ne "mcon"} {
+        rect $::lower($type) [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+    }
+    rect $::upper($type) [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
+
+# device cells from the kit's generators
+load int1_sc_mim -silent
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 15.66 l 15.66}]
+load int1_sc_nfet -silent
+sky130::sky130_fd_pr__nfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] {w 4 l 0.15 nf 1 topc 1 botc 0}]
+load int1_sc_pfet -silent
+sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] {w 8 l 0.35 nf 1 topc 0 botc 1}]
+
+load int1_sc -silent
+
+# unit geometry about the generator's origin
+set capm_dx -0.73
+set top_x1 -8.365
+set top_x2 6.905
+set top_h 7.635
+set strip_x1 8.26
+set strip_x2 8.74
+set strip_h 7.97
+set m3_x 8.76
+set m3_y 8.03
+
+# array: 8 x 6 units, the outer ring dummies
+# Space units and tracks so that every metal3 of another net stays 1.34 um
+# from a capm (capm.11); this sets both pitches.
+set px 19.0
+set py 24.8
+set pattern {
+    {Ci1p Ci1n Ci1p Ci1n Ci1p Ci1n}
+    {Ci1n Ci1p Cs1p Cs1n Ci1n Ci1p}
+    {Ci1p Ci1n Cs1n Cs1p Ci1p Ci1n}
+    {Ci1n Ci1p Ci1n Ci1p Ci1n Ci1p}
+}
+array set top {Cs1p T1P Cs1n T1N Ci1p SUMP Ci1n SUMN}
+array set bottom {Cs1p S1P Cs1n S1N Ci1p OUTP Ci1n OUTN}
+array set slot {OUTP 0 SUMP 1 T1P 2 S1P 3 S1N 4 T1N 5 SUMN 6 OUTN 7}
+array set spine {S1P -77.0 T1P -78.0 SUMP -79.0 OUTP -80.0 S1N 77.0 T1N 78.0 SUMN 79.0 OUTN 80.0}
+
+proc unit_x {c} { return [expr {($c - 3.5) * $::px}] }
+proc unit_y {r} { return [expr {$r * $::py}] }
+proc track_y {r net} { return [expr {[unit_y $r] + 9.4 + $::slot($net) * 0.8}] }
+
+# units
+for {set r 0} {$r < 6} {incr r} {
+    for {set c 0} {$c < 8} {incr c} {
+        place int1_sc_mim [unit_x $c] [unit_y $r]
+    }
+}
+
+# dummies: plates shorted, ring joined in metal4
+for {set r 0} {$r < 6} {incr r} {
+    for {set c 0} {$c < 8} {incr c} {
+        if {$r > 0 && $r < 5 && $c > 0 && $c < 7} continue
+        set x [unit_x $c]
+        set y [unit_y $r]
+        rect m4 [expr {$x + $top_x2}] [expr {$y - $top_h}] [expr {$x + $strip_x1}] [expr {$y + $top_h}]
+        if {($r == 0 || $r == 5) && $c < 7} {
+            rect m4 [expr {$x + $strip_x2}] [expr {$y - 1}] [expr {$x + $px + $top_x1}] [expr {$y + 1}]
+        }
+        if {($c == 0 || $c == 7) && $r < 5} {
+            rect m4 [expr {$x - 2}] [expr {$y + $top_h}] [expr {$x + 2}] [expr {$y + $py - $top_h}]
+        }
+    }
+}
+
+# stubs from each unit to its tracks in the channel above
+set centroid [dict create]
+for {set a 0} {$a < 4} {incr a} {
+    set r [expr {$a + 1}]
+    set y [unit_y $r]
+    for {set k 0} {$k < 6} {incr k} {
+        set cap [lindex $pattern $a $k]
+        set x [unit_x [expr {$k + 1}]]
+        dict lappend centroid $cap [list [expr {$x + $capm_dx}] $y]
+
+        set net $top($cap)
+        set xs [expr {$x + $capm_dx}]
+        set yt [track_y $r $net]
+        rect m4 [expr {$xs - 0.2}] [expr {$y + $top_h - 0.1}] [expr {$xs + 0.2}] [expr {$yt + 0.4}]
+        via via3 $xs [expr {$yt + 0.2}]
+        lappend reach($r,$net) $xs
+
+        set net $bottom($cap)
+        set xs [expr {$x + ($strip_x1 + $strip_x2) / 2.0}]
+        set yt [track_y $r $net]
+        rect m4 [expr {$x + $strip_x1}] [expr {$y + $strip_h - 0.1}] [expr {$x + $strip_x2}] [expr {$yt + 0.4}]
+        via via3 $xs [expr {$yt + 0.2}]
+        lappend reach($r,$net) $xs
+    }
+}
+
+# junction rows under the array
+array set jrow {T1P 0 SUMP 1 OUTP 2 S1P 3 XP 4 VCM 5 T1N 0 SUMN 1 OUTN 2 S1N 3 XN 4}
+proc junction_y {net} { return [expr {-9.8 - $::jrow($net) * 0.8}] }
+
+# tracks in metal3, each from its spine to its farthest unit
+foreach key [array names reach] {
+    lassign [split $key ,] r net
+    set yt [track_y $r $net]
+    set xsp $spine($net)
+    set xs [concat $reach($key) $xsp]
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $yt [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.4}]
+    via via3 $xsp [expr {$yt + 0.2}]
+    if {![info exists spine_top($net)] || $yt > $spine_top($net)} {
+        set spine_top($net) $yt
+    }
+}
+
+# spines in metal4 down to the junction rows
+foreach net [array names spine] {
+    set xsp $spine($net)
+    set yj [junction_y $net]
+    rect m4 [expr {$xsp - 0.2}] $yj [expr {$xsp + 0.2}] [expr {$spine_top($net) + 0.4}]
+    via via3 $xsp [expr {$yj + 0.2}]
+    lappend feed($net) $xsp
+}
+
+# switches: NMOS row, control bus, PMOS row
+set yn -35.0
+set yp -20.5
+set yt -14.6
+array set busline {PH1 0 PH1E 1 PH2E 2 RUNB 3 RUN 4 PH2EB 5 PH1EB 6 PH1B 7}
+proc bus_y {name} { return [expr {$::yn + 3.2 + $::busline($name) * 0.8}] }
+
+set switches {
+    {-14 SUMP OUTP RUNB RUN}
+    {-19 T1P SUMP PH2E PH2EB}
+    {-24 T1P VCM PH1E PH1EB}
+    {-29 XP S1P PH1 PH1B}
+    {14 SUMN OUTN RUNB RUN}
+    {19 T1N SUMN PH2E PH2EB}
+    {24 T1N VCM PH1E PH1EB}
+    {29 XN S1N PH1 PH1B}
+}
+
+foreach sw $switches {
+    lassign $sw x net_a net_b en enb
+    set s [expr {$x < 0 ? 1 : -1}]
+    place int1_sc_nfet $x $yn
+    place int1_sc_pfet $x $yp
+
+    # source and drain to metal3 lines beside the devices
+    foreach {side net dyn dyp} [list -1 $net_a -1.0 -1.5 1 $net_b 0.8 1.5] {
+        set xl [expr {$x + $side * $s * 1.0}]
+        foreach {xstrip ydev} [list [expr {$x + $side * $s * 0.22}] [expr {$yn + $dyn}] [expr {$x + $side * $s * 0.32}] [expr {$yp + $dyp}]] {
+            rect m1 [expr {$xstrip - 0.13}] [expr {$ydev - 0.19}] [expr {$xstrip + 0.13}] [expr {$ydev + 0.19}]
+            rect via1 [expr {$xstrip - 0.13}] [expr {$ydev - 0.13}] [expr {$xstrip + 0.13}] [expr {$ydev + 0.13}]
+            rect m2 [expr {min($xstrip, $xl) - 0.13}] [expr {$ydev - 0.16}] [expr {max($xstrip, $xl) + 0.13}] [expr {$ydev + 0.16}]
+            via via2 $xl $ydev
+        }
+        rect m3 [expr {$xl - 0.2}] [expr {$yn + $dyn - 0.2}] [expr {$xl + 0.2}] [expr {$yt + 0.2}]
+        via via3 $xl $yt
+        set yj [junction_y $net]
+        rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xl + 0.2}] [expr {$yj + 0.4}]
+        via via3 $xl [expr {$yj + 0.2}]
+        lappend feed($net) $xl
+    }
+
+    # gates to the control bus
+    set yb [expr {[bus_y $en] + 0.2}]
+    rect m1 [expr {$x - 0.145}] [expr {$yn + 2.005}] [expr {$x + 0.145}] [expr {$yb + 0.3}]
+    via via1 $x $yb
+    set yb [expr {[bus_y $enb] + 0.2}]
+    rect m1 [expr {$x - 0.145}] [expr {$yb - 0.3}] [expr {$x + 0.145}] [expr {$yp - 4.025}]
+    via via1 $x $yb
+
+    # body ties on the guard rings
+    rect mcon [expr {$x - 0.5}] [expr {$yn - 2.715}] [expr {$x + 0.5}] [expr {$yn - 2.545}]
+    rect mcon [expr {$x - 0.5}] [expr {$yp + 4.57}] [expr {$x + 0.5}] [expr {$yp + 4.74}]
+}
+
+# junction tracks in metal3
+set feed(XP) [concat $feed(XP) -81.0]
+set feed(XN) [concat $feed(XN) 81.0]
+foreach net [array names feed] {
+    set yj [junction_y $net]
+    rect m3 [expr {[tcl::mathfunc::min {*}$feed($net)] - 0.2}] $yj [expr {[tcl::mathfunc::max {*}$feed($net)] + 0.2}] [expr {$yj + 0.4}]
+}
+
+# control bus, rails
+foreach name [array names busline] {
+    rect m2 -31.5 [bus_y $name] 31.5 [expr {[bus_y $name] + 0.4}]
+}
+rect m1 -84.5 [expr {$yn - 3.3}] 31.5 [expr {$yn - 2.48}]
+rect m1 -31.5 [expr {$yp + 4.505}] 31.5 [expr {$yp + 5.3}]
+
+# dummy ring to VSS along the left edge
+set xv -84.0
+set yv [expr {$yn - 2.89}]
+via via1 $xv $yv
+rect m2 [expr {$xv - 0.2}] $yv [expr {$xv + 0.2}] [expr {$yv + 0.8}]
+via via2 $xv [expr {$yv + 0.8}]
+rect m3 [expr {$xv - 0.2}] [expr {$yv + 0.8}] [expr {$xv + 0.2}] [expr {$yv + 1.6}]
+via via3 $xv [expr {$yv + 1.6}]
+set ytop [unit_y 5]
+rect m4 [expr {$xv - 0.2}] [expr {$yv + 1.6}] [expr {$xv + 0.2}] [expr {$ytop + 0.5}]
+rect m4 [expr {$xv - 0.2}] [expr {$ytop - 0.5}] [expr {[unit_x 0] + $top_x1 + 0.5}] [expr {$ytop + 0.5}]
+
+# ports
+set index 0
+foreach net {XP XN S1P S1N VCM SUMP SUMN OUTP OUTN} {
+    set yj [junction_y $net]
+    set xp [expr {$net eq "VCM" ? 0.0 : [lindex $feed($net) end]}]
+    pin $net [incr index] m3 [expr {$xp - 0.2}] $yj [expr {$xp + 0.2}] [expr {$yj + 0.4}]
+}
+foreach name {PH1 PH1B PH1E PH1EB PH2E PH2EB RUN RUNB} {
+    pin $name [incr index] m2 -31.5 [bus_y $name] -31.1 [expr {[bus_y $name] + 0.4}]
+}
+pin VDD [incr index] m1 -31.5 [expr {$yp + 4.505}] -31.1 [expr {$yp + 5.3}]
+pin VSS [incr index] m1 -84.5 [expr {$yn - 3.3}] -84.1 [expr {$yn - 2.48}]
+
+# centroid offsets from the array centre
+set xc [expr {[unit_x 0] + $capm_dx + 3.5 * $px}]
+set yc [expr {[unit_y 0] + 2.5 * $py}]
+foreach cap {Cs1p Cs1n Ci1p Ci1n} {
+    set sx 0.0
+    set sy 0.0
+    set members [dict get $centroid $cap]
+    foreach u $members {
+        set sx [expr {$sx + [lindex $u 0]}]
+        set sy [expr {$sy + [lindex $u 1]}]
+    }
+    set dx [expr {$sx / [llength $members] - $xc}]
+    set dy [expr {$sy / [llength $members] - $yc}]
+    puts [format "centroid %s: %d units, offset dx = %.3f um, dy = %.3f um (grid %.1f x %.1f um)" $cap [llength $members] $dx $dy $px $py]
+    if {abs($dx) > $px || abs($dy) > $py} {
+        puts stderr "int1_sc: centroid of $cap is more than one grid step from the array centre"
+        exit 1
+    }
+}
+puts [format "array %.2f x %.2f um" [expr {7 * $px + 2 * $m3_x}] [expr {5 * $py + 2 * $m3_y}]]
+
+# write
+units internal
+select top cell
+puts [format "cell %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
+file mkdir build/gds
+gds write build/gds/int1_sc.gds
+quit -noprompt

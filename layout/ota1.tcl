@@ -76,6 +76,7 @@ set probes {tail fp fn sp sn cms cmc vbcm}
 set track_pitch 0.56
 set spine_pitch 0.8
 set island_gap 0.8
+set cap_gap 2.0
 set channel_margin 0.5
 
 # generators and widths of each kind of device
@@ -139,6 +140,9 @@ set rows [list \
          {mos plvt {XSRDP XSREP}} {mos p XMINVP}] \
     [list - {cap XCRP} {cap XCCP} {cap XCCN} {cap XCRN}] \
 ]
+
+# Remove the last build first, so that a failed run leaves no stale GDS behind.
+file delete build/gds/ota1.gds
 
 # unit conversion to Magic's internal grid
 snap internal
@@ -273,7 +277,7 @@ proc cap_island {device} {
     lassign [bbox_of mimcc] cx1 cy1 cx2 cy2
     set xt [expr {($cx1 + $cx2) / 2.0}]
     set xb [expr {$mx2 - 0.5}]
-    set via_y [expr {$my1 - 0.8}]
+    set via_y [expr {$my1 - 1.8}]
     # Bring the top plate down on metal4 past the bottom plate, then to metal3.
     set shapes [list \
         [list m4 [expr {$xt - 0.3}] [expr {$cy1 + 0.5}] [expr {$xt + 0.3}] [expr {$via_y - 0.2}]] \
@@ -317,13 +321,15 @@ foreach row $rows {
     lappend row_islands [list [lindex $row 0] $islands]
 }
 
+puts "ota1: drew $cell_count device cells"
+
 # check the drawn widths against the sizes
 foreach device [dict keys $drawn_width] {
     if {$device eq "DUMMY"} continue
     set want [expr {round([param $device w] * [param $device m] * 1000)}]
     set have [dict get $drawn_width $device]
     if {$want != $have} {
-        puts stderr "ota1: $device drawn [expr {$have / 1000.0}] um wide, sized $want"
+        puts stderr "ota1: $device drawn [expr {$have / 1000.0}] um wide, sized [expr {$want / 1000.0}] um"
         exit 1
     }
 }
@@ -369,6 +375,11 @@ foreach row $row_islands {
         load $cell -silent
         select top cell
         lassign [lmap v [box values] {um $v}] bx1 by1 bx2 by2
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            lassign [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
+                         [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]] bx1 by1 bx2 by2
+        }
         load ota1 -silent
         set ox [expr {$x - $bx1}]
         set oy [expr {$base - $by1}]
@@ -384,9 +395,9 @@ foreach row $row_islands {
             if {$direction eq "down"} {lappend terms_down $placed} else {lappend terms_up $placed}
         }
         set top [expr {max($top, $oy + $by2)}]
-        set x [expr {$x + $bx2 - $bx1 + $island_gap}]
+        set x [expr {$x + $bx2 - $bx1 + ($tap eq "-" ? $cap_gap : $island_gap)}]
     }
-    set rows_right [expr {max($rows_right, $x - $island_gap)}]
+    set rows_right [expr {max($rows_right, $x)}]
 
     # tracks under the row, nearest first
     set track_y [expr {$base - $channel_margin - 0.15}]
@@ -402,6 +413,8 @@ foreach row $row_islands {
 }
 set height $y
 
+puts "ota1: placed [llength $rows] rows, [llength $channels] track channels"
+
 # nets that leave their channel get a metal3 spine left of the rows
 set seen {}
 foreach channel $channels {
@@ -411,6 +424,18 @@ set spine_nets {VSS VDD}
 foreach name [dict keys $seen] {
     if {[dict get $seen $name] > 1 && $name ni $spine_nets} {lappend spine_nets $name}
 }
+
+# Put the two halves of each differential net side by side, so that their wires match.
+set halves {OUTP OUTN fp fn sp sn crpb crnb crpt crnt}
+set ordered {}
+foreach name $spine_nets {
+    if {$name in $ordered} continue
+    lappend ordered $name
+    set index [lsearch $halves $name]
+    set partner [lindex $halves [expr {$index ^ 1}]]
+    if {$index >= 0 && $partner in $spine_nets} {lappend ordered $partner}
+}
+set spine_nets $ordered
 set spine_x {}
 set x [expr {$rows_x - 1.5}]
 foreach name $spine_nets {
@@ -420,6 +445,7 @@ foreach name $spine_nets {
     set x [expr {$x - $spine_pitch}]
 }
 set left [expr {$x - 1.0}]
+puts "ota1: [llength $spine_nets] spines"
 
 proc spine_reach {name y} {
     dict set ::spine_low $name [expr {min([dict get $::spine_low $name], $y)}]
@@ -468,6 +494,7 @@ foreach channel $channels {
             set end [expr {$ty + $direction * 0.2}]
             rect $layer [expr {$tx - $half}] [expr {min($tyy, $end)}] [expr {$tx + $half}] [expr {max($tyy, $end)}]
             if {$layer eq "m1"} {
+                rect m1 [expr {$tx - 0.13}] [expr {$ty - 0.16}] [expr {$tx + 0.13}] [expr {$ty + 0.16}]
                 rect via1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
             } else {
                 rect via2 [expr {$tx - 0.14}] [expr {$ty - 0.14}] [expr {$tx + 0.14}] [expr {$ty + 0.14}]

@@ -64,7 +64,8 @@ def main():
     for source in ("68/5", "69/5", "70/5", "71/5"):
         props = lay.LayerPropertiesNode()
         props.source = f"{source}@{index + 1}"
-        props.frame_color = 0x000000
+        props.frame_color = 0x606060
+        props.dither_pattern = 1
         view.insert_layer(view.end_layers(), props)
 
     # write the picture

@@ -205,6 +205,19 @@ proc split_islands {fingers most} {
     return $islands
 }
 
+# runs of fingers of one size, so that a row may hold devices of different sizes
+proc size_runs {fingers} {
+    set runs {}
+    set last ""
+    foreach finger $fingers {
+        set here [list [param $finger w] [param $finger l]]
+        if {$here ne $last} {lappend runs {}}
+        lset runs end [concat [lindex $runs end] $finger]
+        set last $here
+    }
+    return $runs
+}
+
 # island cells: geometry, terminals and extra paint, relative to the cell origin
 set cell_count 0
 proc new_cell {} {
@@ -297,20 +310,18 @@ foreach row $rows {
         switch $type {
             mos {
                 if {$split eq ""} {set split 1}
-                set w [expr {[param [lindex $fingers 0] w] / double($split)}]
-                set l [param [lindex $fingers 0] l]
-                # Keep gates under 0.26 um to one finger an island: the generator puts
-                # every other poly contact at the bottom there, where the tracks run.
-                set most [expr {$l < 0.26 ? 1 : [llength $fingers]}]
-                foreach island [split_islands $fingers $most] {
-                    lassign $island island_fingers diffusions
-                    lappend islands [mos_island $kind $w $l $island_fingers $diffusions]
-                    foreach finger $island_fingers {
-                        if {[param $finger l] != $l} {
-                            puts stderr "ota1: $finger is not [format %g $l] um long"
-                            exit 1
+                foreach run [size_runs $fingers] {
+                    set w [expr {[param [lindex $run 0] w] / double($split)}]
+                    set l [param [lindex $run 0] l]
+                    # Keep gates under 0.26 um to one finger an island: the generator puts
+                    # every other poly contact at the bottom there, where the tracks run.
+                    set most [expr {$l < 0.26 ? 1 : [llength $run]}]
+                    foreach island [split_islands $run $most] {
+                        lassign $island island_fingers diffusions
+                        lappend islands [mos_island $kind $w $l $island_fingers $diffusions]
+                        foreach finger $island_fingers {
+                            dict incr drawn_width $finger [expr {round($w * 1000)}]
                         }
-                        dict incr drawn_width $finger [expr {round($w * 1000)}]
                     }
                 }
             }

@@ -375,7 +375,6 @@ foreach row $row_islands {
             if {[lindex $term 3] eq "down" && [lindex $term 0] ni $below} {lappend below [lindex $term 0]}
         }
     }
-    set channel_bottom $y
     set base [expr {$y + 2 * $channel_margin + [llength $below] * $track_pitch}]
     set x $rows_x
     set top $base
@@ -422,7 +421,6 @@ foreach row $row_islands {
     if {$tap eq "n"} {lappend well_rows [list [lindex [lindex $taps end] 1] $top]}
     set y [expr {$top + 2 * $channel_margin + [llength $above] * $track_pitch}]
 }
-set height $y
 
 puts "ota1: placed [llength $rows] rows, [llength $channels] track channels"
 
@@ -455,7 +453,6 @@ foreach name $spine_nets {
     dict set spine_high $name -1e9
     set x [expr {$x - $spine_pitch}]
 }
-set left [expr {$x - 1.0}]
 puts "ota1: [llength $spine_nets] spines"
 
 proc spine_reach {name y} {

@@ -31,7 +31,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--size", type=int, default=900, help="longer side of the picture (pixels)")
     parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
                         help="draw only this part of the cell (um)")
     args = parser.parse_args()
@@ -70,9 +70,11 @@ def main():
 
     # write the picture
     box = db.DBox(*args.window) if args.window else cell.dbbox()
-    height = max(1, round(args.width * box.height() / box.width()))
+    scale = args.size / max(box.width(), box.height())
+    width = max(1, round(box.width() * scale))
+    height = max(1, round(box.height() * scale))
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-    view.save_image(args.png, args.width, height)
+    view.save_image(args.png, width, height)
     print(f"png.py: {args.cell} {box.width():.2f} x {box.height():.2f} um -> {args.png}")
 
 

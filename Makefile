@@ -1,16 +1,17 @@
-# docsdm: make run (the main job at typical), make test (all tests and sign-off).
-# signoff is a tool that the project needs (installed on the machine); only a
-# last line of SIGNOFF PASS is signed off.
+# docsdm: make run (the main job at typical), make test (all tests and sign-off)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGIC ?= magic
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS_DRAWN := ota1 int1_sc
+GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run test pytest gains signoff pending coef plot clean
+.PHONY: run test pytest gains layout signoff pending coef plot plots crossed clean
 
-# The main job at typical: the modulator converting a -3 dBFS sine and the
-# three DC inputs on transistors, then a PNG of y1, y2 and the bitstream.
-run:
+# main job at typical: the modulator converting a -3 dBFS sine and three DC inputs
+run: layout
 	$(SIGNOFF) sim signoff/docsdm.toml mod_sine --corner tt
 	$(SIGNOFF) sim signoff/docsdm.toml mod_dc --corner tt
 	$(MAKE) plot
@@ -18,7 +19,7 @@ run:
 plot:
 	$(PYTHON) benches/plot_run.py build/signoff/docsdm.sim.mod_sine doc/mod_sine_tt.png
 
-test: pytest gains signoff pending
+test: pytest gains layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -27,16 +28,39 @@ gains:
 	$(PYTHON) design/gains.py
 	$(PYTHON) design/gains.py --check
 
-# Every configuration, whole; its last line is the verdict.
-signoff:
+# drawn cells: one Magic script each; magic exits 0 on a script error, so the
+# GDS is removed first and must exist afterwards
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
+# every configuration, whole; its last line is the verdict
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-# Coefficient bench (R3): a1, b1, a2, b2 from per-cycle steps, at typical.
+# coefficient bench (R3) at typical
 coef:
 	$(SIGNOFF) sim signoff/docsdm.toml coef --corner tt
+
+# pictures of the drawn cells and of int1's settling
+plots: layout
+	$(PYTHON_EXE) layout/png.py build/gds/ota1.gds ota1 doc/ota1_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/int1_sc.gds int1_sc doc/int1_sc_layout.png
+	$(SIGNOFF) sim signoff/int1.toml int1_step --corner tt --out build/signoff/int1.sim.int1_step
+	$(PYTHON) benches/plot_settle.py build/signoff/int1.sim.int1_step doc/int1_settle.png
+
+# crossed corners, outside CI: every block's shortest bench at the crossings of
+# the supply, temperature and passive ranges (doc/notes/crossed-corners.md)
+CROSSED_BENCHES := bias_dc startup ota1_ac ota2_ac ota1_noise dac_levels cmp_res clkgen_phase int1_step mod_dc
+crossed: layout
+	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high --at dcin=0.5 --out build/signoff/crossed
 
 clean:
 	rm -rf build

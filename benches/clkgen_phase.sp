@@ -1,29 +1,27 @@
 clkgen_phase: phase timing, wake count and supply current of the clock generator
-* Prints:
-*   nonoverlap_ns  least gap between a phase-1 signal (PH1, PH1E) falling and a
-*                  phase-2 signal (PH2, PH2E) rising, or the reverse, over the
-*                  four pairs and both clock edges of two cycles (50 % levels)
-*   early_ns       least lead of PHxE's falling edge before PHx's
-*   bskew_ns       largest gap between a B output's edge and its true edge
-*   tedge_max_ns   slowest 10-90 % edge of the eight phase outputs
-*   tedge_min_ns   fastest 10-90 % edge of the eight phase outputs
-*   ckc_lag_ns     CKC rising minus PH1 rising (50 %); ckc_fall_lag_ns likewise
-*   ckc_gap_ns     least gap between CKC and phase 2 (CKC rising after PH2
-*                  falls, PH2E rising after CKC falls)
-*   run_cycles     CLK rising edges between PD falling and RUN rising
-*   idd_ua         average VDD current over 4 cycles from the first CLK rise
-*                  after RUN, loads included
-*   ipd_ua         average VDD current in power-down (CLK running)
-*   pd_ok          1 if in power-down all phases and CKC are low, all B
-*                  outputs high, RUN low and RUNB high, else 0
-* A figure that depends on a missing edge is not printed (ERROR line instead).
-*
-* Conditions: benches/interface.sp (2.56 MHz CLK with 1 ns edges through
-* 100 ohm; PD high until 1 us). Each of the eight phase outputs carries 0.3 pF
-* (int1's switch gates plus wire, estimate); CKC carries 20 fF; RUN and RUNB
-* 50 fF each (the reset switches, comparator and DAC, estimate).
+* run_cycles is printed once for each release of PD: early in CLK high (from
+* power-down), late in CLK high and in CLK low (each after a 2 us PD pulse
+* mid-run); the row holds every value to 32.
 .option num_threads=1
-.include interface.sp
+.param fclk = 2.56e6
+.param tclk = {1/fclk}
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VCLK clk_s 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+RCLK clk_s clk 100
+
+* PD releases (10 ns edges): at 1 us, 23 ns into CLK high; at 18.334 us, 170 ns
+* into CLK high (edge 46 rises at 18.164 us); at 33.694 us, 100 ns into CLK low
+.param tr1 = 1u
+.param tp2 = 16u
+.param tr2 = {tclk/2 + 46*tclk + 170n}
+.param tp3 = 31.5u
+.param tr3 = {tclk/2 + 85*tclk + tclk/2 + 100n}
+VPD pd_s 0 PWL(0 {vdd} {tr1} {vdd} {tr1+10n} 0
++ {tp2} 0 {tp2+10n} {vdd} {tr2-5n} {vdd} {tr2+5n} 0
++ {tp3} 0 {tp3+10n} {vdd} {tr3-5n} {vdd} {tr3+5n} 0)
+RPD pd_s pd 100
 
 XDUT clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc run runb vdd vss clkgen
 C1 ph1 0 0.3p
@@ -39,7 +37,7 @@ CRUN run 0 50f
 CRUNB runb 0 50f
 
 .control
-tran 0.02n 15.6u 0 0.5n
+tran 0.02n 46.5u 0 0.5n
 meas tran vddv avg v(vdd) from=10n to=100n
 let vh = vddv/2
 let vlo = 0.1*vddv
@@ -71,17 +69,24 @@ if ipd > 0.5
   let bad = 1
 end
 
-* ---- wake count ----
-let tpdf = -1
-let trun = -1
-meas tran tpdf when v(pd)=$&vh fall=1
-meas tran trun when v(run)=$&vh rise=1
-if tpdf < 0 or trun < 0
-  echo ERROR: PD falling or RUN rising not found
-  let bad = 1
-end
-let ncyc = -1
-if bad = 0
+* ---- wake count, once for each release of PD ----
+let trun1 = -1
+let ncycs = vector(3)
+let w = 0
+while w < 3
+  let wr = w + 1
+  let tpdf = -1
+  let trun = -1
+  let ncyc = -1
+  meas tran tpdf when v(pd)=$&vh fall=$&wr
+  if tpdf > 0
+    meas tran trun when v(run)=$&vh rise=1 td=$&tpdf
+  end
+  if tpdf < 0 or trun < tpdf
+    echo ERROR: PD release $&wr or the RUN rising after it not found
+    let bad = 1
+    break
+  end
   let ncyc = 0
   let kk = 1
   while kk <= 64
@@ -98,7 +103,13 @@ if bad = 0
     let ncyc = ncyc + 1
     let kk = kk + 1
   end
+  let ncycs[w] = ncyc
+  if w = 0
+    let trun1 = trun
+  end
+  let w = w + 1
 end
+let trun = trun1
 
 * ---- phase timing over two cycles after RUN ----
 let gap = 1
@@ -255,7 +266,6 @@ if bad = 0
   let tedge_min_ns = temin*1e9
   let ckc_lag_ns = cklag*1e9
   let ckc_fall_lag_ns = ckflag*1e9
-  let run_cycles = ncyc
   let idd_ua = -iav*1e6
   let ipd_ua = -ipd*1e6
   echo "nonoverlap_ns = $&nonoverlap_ns"
@@ -267,7 +277,12 @@ if bad = 0
   echo "ckc_fall_lag_ns = $&ckc_fall_lag_ns"
   let ckc_gap_ns = ckgap*1e9
   echo "ckc_gap_ns = $&ckc_gap_ns"
-  echo "run_cycles = $&run_cycles"
+  let w = 0
+  while w < 3
+    let run_cycles = ncycs[w]
+    echo "run_cycles = $&run_cycles"
+    let w = w + 1
+  end
   echo "idd_ua = $&idd_ua"
   echo "ipd_ua = $&ipd_ua"
   echo "pd_ok = $&pd_ok"

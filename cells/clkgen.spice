@@ -1,43 +1,4 @@
-* clkgen: non-overlapping two-phase clock generator of docsdm, with early phases,
-* complements, the comparator clock, a wake counter and a power-on reset.
-* Ports: CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CKC RUN RUNB VDD VSS
-*
-* Phase 1 while CLK is high, phase 2 while CLK is low. Each phase comes from a
-* NOR3 of the clock, the OTHER phase's late output (PHx itself, sensed at the
-* pin after its 0.3 pF load) and PD, so a phase starts only after the other has
-* fallen below the NOR's threshold. After the NOR: a long-channel inverter and
-* a strong one (the non-overlap delay) to the early tap E, the same pair again
-* (the early lead) to the late tap L. Each tap drives a true output through two inverters and a complement
-* through an always-on transmission gate and one inverter, which matches the
-* delay of the true path's first inverter, so B edges line up with true edges.
-* CKC is a small copy of PH1's driver on the same tap.
-*
-* Every PMOS but the always-on TGs has L = 0.2 um: at L = 0.15 um an off pfet_01v8 leaks about
-* 57 nA per um at ff, 85 C (0.13 nA at 0.2 um), and the block leaked 1.7 uA in
-* power-down (doc/notes/clkgen-pd-leakage.md).
-*
-* Power-down: PD high forces both NOR3 outputs low (all phases and CKC low, B
-* outputs high), turns the input NAND's output static high while CLK keeps
-* toggling, and resets the counter (RUN low, RUNB high). Every gate is static
-* CMOS and the POR resistor carries current only while its capacitor charges,
-* so there is no static current from VDD.
-*
-* Wake counter: a 5-bit ripple counter of toggle flip-flops clocked by
-* CLK AND NOT PD AND NOT RUN; the 32nd rising CLK edge wraps bit 4 to 0, whose
-* falling edge clocks a 1 into the RUN flip-flop, and RUN then stops the
-* counter's clock. Counter and RUN flip-flop are reset by PD or the POR.
-*
-* Power-on reset: node PN charges from VDD through a chain of five long PMOS
-* (0.42/8 um, gates at VSS) into a 2 pF MIM capacitor; a Schmitt inverter on PN
-* holds POR high (counter in reset) until PN passes its upper threshold.
-* Time constant: after a 1.8 V supply step PN reaches 63 % in 8.8 us at tt
-* (7.7 us at ff -40 C, 9.4 us at ss -40 C), about 4.4 Mohm with 2 pF. The PMOS
-* are off while VDD is below their threshold, so PN lags further during a ramp:
-* with a 10 us ramp the reset ends at 17.4 us (tt), 26.1 us (ss_cold) and
-* 13.4 us (ff_cold), each after VDD has settled (benches/clkgen_por.sp).
-* Once VDD is steady PN sits at VDD and no current flows. An RC power-on reset
-* needs a supply ramp not much slower than its time constant.
-
+* clkgen: two-phase non-overlapping clock generator
 .subckt clkgen CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CKC RUN RUNB VDD VSS
 
 * ---- clkgen_ph: one phase's NOR3, delay taps and output drivers ---------------
@@ -193,28 +154,47 @@ XRN1 RS0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XRN2 RS0 POR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP1 RX PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRP2 RS0 POR RX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* RST and RSTB each drive 12 reset gates of the six flip-flops (about 12 fF):
-* 0.5/1 um inverters
+* RST and RSTB: 0.5/1 um inverters
 XRIN RST RS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRIP RST RS0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRBN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRBP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ---- release of PD, synchronised to CLK ----------------------------------------
+* PD (or POR) resets both stages. The first rising CLK edge after the release
+* sets PS1 and the next falling edge sets PS2, so the counter leaves reset while
+* CLK is low, wherever in the cycle PD fell. That first edge counts as one: the
+* counter starts at 1 and RUN rises on the 32nd rising edge after PD falls.
+XSYN CLKN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSYP CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS1 VDD CLK RST RSTB PS1 PS1N VDD VSS clkgen_dff
+XS2 PS1 CLKN RST RSTB PS2 PS2N VDD VSS clkgen_dff
+* counter reset RC = NOT PS2 and RCB, 0.5/1 um for the 12 reset gates
+XRCN RC PS2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRCP RC PS2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRDN RCB RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRDP RCB RC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---- wake counter ------------------------------------------------------------------
-* Counter clock CC = NOR(CA, RQ) = CLK AND NOT PD AND NOT RUN (minimum NOR2).
-XCCN1 CC CA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* counter clock CC = NOR(CAS, RQ) = CLK AND PS2 AND NOT RUN
+XCSN1 CAS CLK CSX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCSN2 CSX PS2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCSP1 CAS CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCSP2 CAS PS2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCCN1 CC CAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCCN2 CC RQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCCP1 CCX CA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCCP1 CCX CAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCCP2 CC RQ CCX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Toggle flip-flops (D = QN); bit i+1 is clocked by bit i's QN rising, i.e.
-* by bit i falling: a ripple up-counter.
-XB0 QN0 CC RST RSTB Q0 QN0 VDD VSS clkgen_dff
-XB1 QN1 QN0 RST RSTB Q1 QN1 VDD VSS clkgen_dff
-XB2 QN2 QN1 RST RSTB Q2 QN2 VDD VSS clkgen_dff
-XB3 QN3 QN2 RST RSTB Q3 QN3 VDD VSS clkgen_dff
-XB4 QN4 QN3 RST RSTB Q4 QN4 VDD VSS clkgen_dff
-* RUN flip-flop: D = VDD, clocked when bit 4 falls (the 32nd CLK edge).
-XBR VDD QN4 RST RSTB RQ RQN VDD VSS clkgen_dff
+* toggle flip-flops (D = QN), ripple up-counter
+* Bit 1 is clocked by Q0 rising, not QN0, which makes bit 0 count inverted: the
+* reset state reads 1, and bit 4 falls on the 31st count.
+XB0 QN0 CC RC RCB Q0 QN0 VDD VSS clkgen_dff
+XB1 QN1 Q0 RC RCB Q1 QN1 VDD VSS clkgen_dff
+XB2 QN2 QN1 RC RCB Q2 QN2 VDD VSS clkgen_dff
+XB3 QN3 QN2 RC RCB Q3 QN3 VDD VSS clkgen_dff
+XB4 QN4 QN3 RC RCB Q4 QN4 VDD VSS clkgen_dff
+* RUN flip-flop, clocked when bit 4 falls
+XBR VDD QN4 RC RCB RQ RQN VDD VSS clkgen_dff
 * Output drivers: RUNB = NOT RQ, RUN = NOT RUNB', each 1/2 um for the
 * integrators' reset switches, the comparator and the DAC (tens of fF).
 XOI1N RQB RQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

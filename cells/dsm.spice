@@ -1,9 +1,4 @@
-* dsm: docsdm's modulator, the top level. Included by decks (with int1.spice and
-* int2.spice); every block below it is a listed leaf cell.
-* Ports: VDD VSS, INP INN (differential input, CM 0.9 V), VREFP VREFN (1.15 V and
-* 0.65 V, full scale +-0.5 V differential), CLK (2.56 MHz), PD (high = power-down),
-* BS (1-bit stream, 1 for v = +1, buffered for 1 pF), RUN (high = conversion valid).
-* Inner nets that benches probe: Y1P Y1N (y1), Y2P Y2N (y2), Q (v), IB1 IB2, VCM VOCM.
+* dsm: docsdm modulator top level
 .subckt dsm VDD VSS INP INN VREFP VREFN CLK PD BS RUN
 XBIAS VDD VSS PD VREFP VREFN IB1 IB2 VCM VOCM bias
 XCLK CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CKC RUN RUNB VDD VSS clkgen

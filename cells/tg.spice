@@ -1,8 +1,4 @@
-* tg: LVT transmission gate, the switch of every switched-capacitor plate in docsdm.
-* Ports: A B EN ENB VDD VSS. EN high closes the switch.
-* Sized so that a 1 pF sampling capacitor settles to 0.01 % (9.2 tau) in under
-* 40 ns at ss_cold, 1.62 V, over 0.65-1.15 V: worst on-resistance at 0.9 V with
-* both halves on is about 400 ohm, tau = 0.4 ns with 1 pF.
+* tg: LVT transmission gate
 .subckt tg A B EN ENB VDD VSS
 * NMOS half: LVT for headroom at 1.15 V and 1.62 V; minimum L for charge
 * injection; W = 4 um gives about 600 ohm alone at Vgs = 0.9 V, ss_cold.

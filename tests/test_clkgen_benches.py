@@ -24,6 +24,11 @@ def run_bench(bench, standin, tmp_path, vdd=1.8):
     return figs, log
 
 
+def run_cycles_values(log):
+    """Every run_cycles value that the bench printed, in order."""
+    return [float(v) for v in re.findall(r"(?m)^run_cycles = ([-+0-9.eE]+)\s*$", log)]
+
+
 def standin(name, **subs):
     """The stand-in's text with .param lines or whole lines replaced."""
     text = (ROOT / "tests" / "cases" / name).read_text()
@@ -55,7 +60,7 @@ def test_phase_known_answer(tmp_path):
     assert f["ckc_lag_ns"] == pytest.approx(-0.3, abs=0.02)
     assert f["ckc_fall_lag_ns"] == pytest.approx(-0.3, abs=0.02)
     assert f["ckc_gap_ns"] == pytest.approx(2.8, abs=0.02)
-    assert f["run_cycles"] == 32
+    assert run_cycles_values(log) == [32, 32, 32]
     assert f["idd_ua"] == pytest.approx(7.0, rel=0.02)
     assert f["ipd_ua"] == pytest.approx(1.0, rel=0.02)
     assert f["pd_ok"] == 1
@@ -80,17 +85,32 @@ def test_phase_early_edge_swapped(tmp_path):
 
 
 def test_phase_run_after_16_edges(tmp_path):
-    s = standin("clkgen_standin.sp", line_run=(
-        "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd})",
-        "VRUN RUN VSS PWL(0 0 7.5u 0 7.501u {vdd})"))
+    run = "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})"
+    s = standin("clkgen_standin.sp", line_run=(run, run.replace("13.5u 0 13.501u", "7.5u 0 7.501u")))
     f, log = run_bench("clkgen_phase.sp", s, tmp_path)
-    assert f["run_cycles"] == 16
+    assert run_cycles_values(log) == [16, 32, 32]
+
+
+def test_phase_each_release_counted_apart(tmp_path):
+    # the second wake one CLK rise late (k = 79 at 31.0547 us), the third one
+    # early (k = 116 at 45.5078 us)
+    s = standin("clkgen_standin.sp", trun2="31.07u", trun3="45.52u")
+    f, log = run_bench("clkgen_phase.sp", s, tmp_path)
+    assert run_cycles_values(log) == [32, 33, 31]
+
+
+def test_phase_run_not_reset_by_pd_fails(tmp_path):
+    # RUN stays high through the PD pulses: no RUN rising after the second release
+    s = standin("clkgen_standin.sp", line_run=("VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})", "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd})"))
+    f, log = run_bench("clkgen_phase.sp", s, tmp_path)
+    assert "ERROR" in log
+    assert run_cycles_values(log) == []
 
 
 def test_phase_pd_state_wrong(tmp_path):
     # RUNB low during power-down: pd_ok must read 0
     s = standin("clkgen_standin.sp", line_b=(
-        "VRUNB RUNB VSS PWL(0 {vdd} 13.5u {vdd} 13.501u 0)", "VRUNB RUNB VSS 0"))
+        "VRUNB RUNB VSS PWL(0 {vdd} 13.5u {vdd} 13.501u 0 16.02u 0 16.021u {vdd} {trun2} {vdd} {trun2+1n} 0 31.52u 0 31.521u {vdd} {trun3} {vdd} {trun3+1n} 0)", "VRUNB RUNB VSS 0"))
     f, log = run_bench("clkgen_phase.sp", s, tmp_path)
     assert f["pd_ok"] == 0
 
@@ -107,7 +127,7 @@ def test_phase_missing_edge_fails(tmp_path):
 
 def test_phase_run_never_rises_fails(tmp_path):
     s = standin("clkgen_standin.sp", line_run=(
-        "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd})", "VRUN RUN VSS 0"))
+        "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})", "VRUN RUN VSS 0"))
     f, log = run_bench("clkgen_phase.sp", s, tmp_path)
     assert "ERROR" in log
     assert "run_cycles" not in f

@@ -8,7 +8,7 @@ CELLS_DRAWN := ota1 int1_sc
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run test pytest gains layout signoff pending coef plot plots crossed clean
+.PHONY: run test pytest gains layout signoff pending coef plot plots crossed start-state clean
 
 # main job at typical: the modulator converting a -3 dBFS sine and three DC inputs
 run: layout
@@ -60,7 +60,11 @@ plots: layout
 # the supply, temperature and passive ranges (doc/notes/crossed-corners.md)
 CROSSED_BENCHES := bias_dc startup ota1_ac ota2_ac ota1_noise dac_levels cmp_res clkgen_phase int1_step mod_dc
 crossed: layout
-	$(SIGNOFF) sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high --at dcin=0.5 --out build/signoff/crossed
+	$(SIGNOFF) sim signoff/outside/outside.toml $(CROSSED_BENCHES) --corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high --out build/signoff/crossed
+
+# disturbed start state against the reset (R7), at the five locked corners
+start-state: layout
+	$(SIGNOFF) sim signoff/outside/outside.toml mod_dc mod_dc_ic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at dcin=0 --out build/signoff/start-state
 
 clean:
 	rm -rf build

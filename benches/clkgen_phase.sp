@@ -3,6 +3,8 @@ clkgen_phase: phase timing, wake count and supply current of the clock generator
 * power-down), late in CLK high and in CLK low (each after a 2 us PD pulse
 * mid-run); the row holds every value to 32.
 .option num_threads=1
+* KLU and device bypass: the same figures at two thirds of the cost
+.option klu bypass=1
 .param fclk = 2.56e6
 .param tclk = {1/fclk}
 

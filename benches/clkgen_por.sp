@@ -15,6 +15,8 @@ clkgen_por: power-on reset of the clock generator's wake counter
 * Loads as in clkgen_phase.sp: 0.3 pF on each phase output, 20 fF on CKC,
 * 50 fF on RUN and RUNB.
 .option num_threads=1
+* KLU and device bypass: the same figures at two thirds of the cost
+.option klu bypass=1
 .param fclk = 2.56e6
 .param tclk = {1/fclk}
 .param tramp = 10u

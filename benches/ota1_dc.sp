@@ -1,22 +1,11 @@
-* ota1_dc: OTA1 DC gain across a -0.4..+0.4 V differential output
-*
-* ota1 in a charge amplifier of kit MIM capacitors (Cs = Ci = 5 pF per side),
-* its switched-capacitor CMFB clocked by non-overlapping PH1/PH2 at 2.56 MHz.
-* RUN is low for the first 6 cycles (the bias cell starts within 1 us; the
-* OTA's own initialisation: outputs at
-* VOCM, CMFB control at its nominal bias), then high. The differential source
-* then steps the output through 13 levels, 7 cycles each (97 cycles in all):
-*   +0.41 +0.40 +0.39 +0.3 +0.2 +0.1 0 -0.1 -0.2 -0.3 -0.39 -0.40 -0.41 V.
-* At the end of each level (late in phase 2) the deck reads the OTA's own
-* differential input and output; gain = delta Vout / delta Vin between levels.
-*   gain_min_db: least of the 8 gains between the 9 levels -0.4..+0.4
-*                and the local gains at -0.4 and +0.4 (from -+0.39 to -+0.41);
-*   gain_neg_db, gain_pos_db: the local gains at -0.4 V and +0.4 V;
-*   vocm_out: output common mode at the 0 V level (the CMFB's level).
-* A gain that is not positive (a fold-back) prints gain_min_db = -1.
-* Bench-only: 1 Tohm from each OTA input to the 0.9 V input common mode, so
-* that the operating point is defined (5 s time constant on 5 pF: no effect
-* over the 37 us run).
+ota1_dc: OTA1 DC gain across a -0.4..+0.4 V differential output
+* ota1 in a charge amplifier of kit MIM capacitors (Cs = Ci = 5 pF a side), its
+* CMFB clocked. The output steps through 13 levels of 7 cycles each,
+* +0.41 +0.40 +0.39 +0.3 ... -0.3 -0.39 -0.40 -0.41 V, read late in phase 2;
+* gain_min_db is the least of the gains between adjacent levels of -0.4..+0.4
+* and the local gains at either end (from -+0.39 to -+0.41). A fold-back prints
+* gain_min_db = -1. The 1 Tohm paths from the OTA inputs to VCM only define the
+* operating point (5 s on 5 pF).
 .option num_threads=1
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 .param tclk = {1/2.56e6}
@@ -26,22 +15,16 @@
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-* IB from the bias cell (its corner spread included), started from power-up;
-* IB2 goes into a bench diode like ota2's. The references as in interface.sp.
+* bias cell: IB, VCM and VOCM, started from power-up; IB2 into a diode like ota2's
 VREFP vrefp_s 0 1.15
 RVREFP vrefp_s vrefp 20
 VREFN vrefn_s 0 0.65
 RVREFN vrefn_s vrefn 20
 VPD pd 0 0
-XBIAS vdd vss pd vrefp vrefn ib ib2 vcmb vocmb bias
+XBIAS vdd vss pd vrefp vrefn ib ib2 vcm vocm bias
 XDIB2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CVCMB vcmb vss 1p
-CVOCMB vocmb vss 1p
-* VOCM and VCM from the reference string: 0.8 V and 0.9 V through 1 kohm
-VOCMS vocm_s 0 0.8
-ROCM vocm_s vocm 1k
-VCMS vcm_s 0 0.9
-RCM vcm_s vcm 1k
+* the signal source's own common mode, 0.9 V
+VSCM vcm_s 0 0.9
 
 * Non-overlapping phases, 1 ns edges, 100 ohm: PH1 high 2..193 ns, PH2 high 197..388 ns
 VPH1 ph1_s 0 PULSE(0 {vdd} 2n 1n 1n {tclk/2-5n} {tclk})

@@ -39,7 +39,8 @@ CRUN run 0 50f
 CRUNB runb 0 50f
 
 .control
-tran 0.02n 46.5u 0 0.5n
+* wake counts, supply currents and the power-down state: 2 ns steps suffice
+tran 0.02n 46.5u 0 2n
 meas tran vddv avg v(vdd) from=10n to=100n
 let vh = vddv/2
 let vlo = 0.1*vddv
@@ -113,7 +114,29 @@ while w < 3
 end
 let trun = trun1
 
-* ---- phase timing over two cycles after RUN ----
+* ---- supply current while running: 4 cycles from the first CLK rise after RUN
+let iav = 1
+let tca = -1
+meas tran tca when v(clk)=$&vh rise=1 td=$&trun
+let ti0 = tca
+let ti1 = tca + 4*tclk
+meas tran iav avg i(VDD) from=$&ti0 to=$&ti1
+if iav > 0.5
+  echo ERROR: supply current while running not measured
+  let bad = 1
+end
+
+
+* phase timing: 0.5 ns steps, two cycles from the 4th CLK rise after PD falls
+* (the phases run from PD's release; RUN only stops the counter)
+tran 0.02n 4u 0 0.5n
+let vh = tran1.vh
+let vlo = tran1.vlo
+let vhi = tran1.vhi
+let tclk = tran1.tclk
+let bad = tran1.bad
+let tpdf = -1
+meas tran tpdf when v(pd)=$&vh fall=1
 let gap = 1
 let early = 1
 let bskew = 0
@@ -123,11 +146,11 @@ let cklag = -1
 let ckflag = -1
 let ckgap = 1
 let tca = -1
-meas tran tca when v(clk)=$&vh rise=1 td=$&trun
+meas tran tca when v(clk)=$&vh rise=4 td=$&tpdf
 let cyc = 1
 while cyc <= 2
   if tca < 0
-    echo ERROR: no CLK edge after RUN
+    echo ERROR: no fourth CLK edge after PD falls
     let bad = 1
     break
   end
@@ -250,16 +273,6 @@ while cyc <= 2
   let cyc = cyc + 1
 end
 
-* ---- supply current while running: 4 cycles from the first CLK rise after RUN
-let iav = 1
-let ti0 = tca
-let ti1 = tca + 4*tclk
-meas tran iav avg i(VDD) from=$&ti0 to=$&ti1
-if iav > 0.5
-  echo ERROR: supply current while running not measured
-  let bad = 1
-end
-
 if bad = 0
   let nonoverlap_ns = gap*1e9
   let early_ns = early*1e9
@@ -268,8 +281,8 @@ if bad = 0
   let tedge_min_ns = temin*1e9
   let ckc_lag_ns = cklag*1e9
   let ckc_fall_lag_ns = ckflag*1e9
-  let idd_ua = -iav*1e6
-  let ipd_ua = -ipd*1e6
+  let idd_ua = -tran1.iav*1e6
+  let ipd_ua = -tran1.ipd*1e6
   echo "nonoverlap_ns = $&nonoverlap_ns"
   echo "early_ns = $&early_ns"
   echo "bskew_ns = $&bskew_ns"
@@ -281,12 +294,13 @@ if bad = 0
   echo "ckc_gap_ns = $&ckc_gap_ns"
   let w = 0
   while w < 3
-    let run_cycles = ncycs[w]
+    let run_cycles = tran1.ncycs[w]
     echo "run_cycles = $&run_cycles"
     let w = w + 1
   end
   echo "idd_ua = $&idd_ua"
   echo "ipd_ua = $&ipd_ua"
+  let pd_ok = tran1.pd_ok
   echo "pd_ok = $&pd_ok"
 end
 .endc

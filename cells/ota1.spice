@@ -31,8 +31,8 @@ XMNSR sr vbcm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps
 XMNT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16
 * input pair: LVT for the 0.9 V input CM at 1.62 V; 480 um2 each for 1/f and offset;
 * weak inversion at 20 uA; its gate capacitance lowers the sampled thermal noise
-XM1 fn INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6
-XM2 fp INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6
+XM1 fn INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
+XM2 fp INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58
 * PMOS sources: 8 units of 6/3, 40 uA, so either side can take the whole tail while slewing;
 * L = 3 um keeps gm low (noise) and the area up (1/f)
 XMPSP fp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=8 m=8

@@ -79,3 +79,30 @@ settling and lower the noise.
 Note that the kit's res_high_po resistors give no noise generators in .noise.
 ota1's two resistors only set cascode gates (common mode), so the figures
 above do not depend on them.
+
+## OTA1's other figures after the resize
+
+Every figure below comes from the schematic, with `signoff sim` and
+`--schematic` on a copy of signoff/docsdm.toml that holds the new benches.
+In the last column, the gain, margins and settling are the first cut's worst
+corner in the README's table. Its offset and mod_dc figures come from the same
+benches, run here on the first-cut cell.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | first cut |
+|---|---|---|---|---|---|---|
+| ota1_dc gain_min_db | 76.3 | 73.9 | 70.0 | 80.8 | 70.3 | 68.2 (ss_hot) |
+| ota1_ac pm_deg | 74.2 | 78.0 | 76.7 | 73.4 | 73.6 | 82.2 (ff_cold) |
+| ota1_ac cm_pm_deg | 93.3 | 90.5 | 93.3 | 93.2 | 94.2 | 90.0 (ff_cold) |
+| ota1_ac gbw1_mhz / gbw2_mhz | 31.8 / 35.7 | 25.9 / 27.8 | 26.6 / 29.5 | 39.4 / 44.5 | 41.7 / 47.1 | |
+| int1_step settle_ns (phase 2 / phase 1) | 57.4 / 27.3 | 97.2 / 51.4 | 73.2 / 35.3 | not run | not run | 87.9 (ss_cold) |
+| ota1_ofs ofs_mv, 3 sigma of 30 samples | 1.52 | | | | | 6.32 (tt) |
+| mod_dc err_pctfs at dcin = 0.5 | 0.144 | | | | | 0.048 (tt, same point) |
+
+The settling and phase margins are slower and lower than the first cut's, and
+stay inside their design values (120 ns and 60 deg). GBW at ss_cold is just
+above its 25 MHz design value. mod_dc's error at tt and dcin = 0.5 rose from
+0.048 to 0.144 % FS (limit 2 % FS), with the first cut run on the schematic
+in the same way. Its cause was not analysed, and the other 14 points of the
+row were not run. In the mismatch runs of ota1_dc (30 fixed seeds each) the
+least gain was 66.9 dB at ss_hot (sample 7) and 68.7 dB at ss_cold. The ss_cold
+run used a scratch copy of the cell with the same device lines.

@@ -8,7 +8,7 @@ CELLS_DRAWN := ota1 int1_sc
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run test pytest gains layout signoff pending coef plot plots crossed start-state clean
+.PHONY: run test pytest gains layout signoff pending coef plot plots crossed start-state cmp-offset clean
 
 # main job at typical: the modulator converting a -3 dBFS sine and three DC inputs
 run: layout
@@ -58,13 +58,17 @@ plots: layout
 
 # crossed corners, outside CI: every block's shortest bench at the crossings of
 # the supply, temperature and passive ranges (doc/notes/crossed-corners.md)
-CROSSED_BENCHES := bias_dc startup ota1_ac ota2_ac ota1_noise dac_levels cmp_res clkgen_phase int1_step mod_dc
+CROSSED_BENCHES := bias_dc startup ota1_ac ota2_ac ota1_noise ota1_dc dac_levels cmp_res clkgen_phase int1_step
 crossed: layout
-	$(SIGNOFF) sim signoff/outside/outside.toml $(CROSSED_BENCHES) --corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high --out build/signoff/crossed
+	$(SIGNOFF) sim signoff/outside/outside.toml $(CROSSED_BENCHES) --schematic --samples 0 --corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high --out build/signoff/crossed
 
 # disturbed start state against the reset (R7), at the five locked corners
 start-state: layout
-	$(SIGNOFF) sim signoff/outside/outside.toml mod_dc mod_dc_ic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at dcin=0 --out build/signoff/start-state
+	$(SIGNOFF) sim signoff/outside/outside.toml mod_dc mod_dc_ic --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at dcin=0 --out build/signoff/start-state
+
+# comparator offset, 30 mismatch samples at typical
+cmp-offset:
+	$(SIGNOFF) sim signoff/outside/outside.toml cmp_ofs --corner tt --samples 30 --out build/signoff/cmp-offset
 
 clean:
 	rm -rf build

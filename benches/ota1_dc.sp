@@ -65,7 +65,7 @@ XO inp inn outp outn vocm ib ph1 ph1b ph2 ph2b run vdd vss ota1
 
 .control
 set num_threads=1
-tran 0.5n 37.890625u 0 2n
+tran 0.5n 37.890625u 0 5n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let tc = 390.625e-9

@@ -1,0 +1,48 @@
+# Crossed corners
+
+The five locked corners pair slow transistors with low supply and fast
+transistors with high supply, and they move the passives with the transistors.
+Each block's shortest bench was run once more at the crossings that the
+specification's ranges allow. These runs are outside CI, and none of them
+failed.
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | -40 C | high |
+| ff_hot_lv | ff | 1.62 V | 85 C | low |
+| ff_cold_lv | ff | 1.62 V | -40 C | low |
+| ss_rc_low | ss | 1.62 V | 85 C | low |
+| ff_rc_high | ff | 1.98 V | -40 C | high |
+
+The corners are defined in `signoff/outside/outside.toml`, and `make crossed`
+repeats the runs. Every figure below comes from the schematic (`--schematic
+--samples 0`), with ota1 at its resized noise sizes. The runs were
+`signoff sim signoff/outside/outside.toml bias_dc startup ota2_ac dac_levels
+cmp_res clkgen_phase` and `... ota1_ac ota1_noise ota1_dc int1_step --schematic`,
+at the five corners above, on 2026-12-20.
+
+| figure, bench | ss_cold_hv | ff_hot_lv | ff_cold_lv | ss_rc_low | ff_rc_high | limit or budget |
+|---|---|---|---|---|---|---|
+| IB1 (uA), bias_dc | 7.39 | 13.35 | 9.82 | 13.47 | 7.39 | 0.6x to 1.6x of 10 |
+| start (us), startup | 0.52 | 0.71 | 0.75 | 0.77 | 0.50 | 10 |
+| OTA1 gain (dB), ota1_dc | 76.6 | 65.7 | 76.6 | 65.7 | 81.8 | 60 |
+| OTA1 PM (deg), ota1_ac | 74.5 | 74.1 | 74.0 | 75.0 | 74.7 | 45 |
+| OTA1 CM PM (deg), ota1_ac | 92.3 | 94.4 | 93.9 | 93.8 | 91.8 | 45 |
+| OTA1 thermal (uV), ota1_noise | 6.39 | 7.99 | 6.09 | 7.38 | 6.50 | 9 |
+| OTA1 1/f (uV), ota1_noise | 5.15 | 4.69 | 4.46 | 4.60 | 5.20 | 9 |
+| int1 settling (ns), int1_step | 76.7 | 54.8 | 48.6 | 48.9 | 75.4 | 150 |
+| OTA2 PM (deg), ota2_ac | 77.7 | 74.9 | 74.3 | 69.1 | 76.1 | 45 |
+| OTA2 CM PM (deg), ota2_ac | 70.6 | 73.3 | 72.5 | 72.7 | 72.4 | 45 |
+| Cs1 plate settling (ns), dac_levels | 9.6 | 8.0 | 7.0 | 11.0 | 4.7 | 40 |
+| Cd2 plate settling (ns), dac_levels | 103.3 | 74.8 | 57.5 | 60.5 | 78.8 | 195 (one phase) |
+| resolve 1 mV (ns), cmp_res | 1.43 | 1.09 | 1.28 | 1.55 | 0.89 | 20 |
+| non-overlap (ns), clkgen_phase | 2.17 | 2.61 | 2.55 | 3.53 | 1.67 | 1 to 10 |
+| early lead (ns), clkgen_phase | 1.10 | 1.52 | 1.59 | 1.93 | 0.77 | 0.5 |
+| wake cycles, clkgen_phase | 32 | 32 | 32 | 32 | 32 | 32 |
+| clkgen power-down (uA), clkgen_phase | 0.058 | 0.055 | 0.048 | 0.050 | 0.060 | - |
+
+Note that OTA1's gain is lowest where fast or slow transistors meet low
+resistors at 85 C (65.7 dB at ff_hot_lv and ss_rc_low). The low resistors raise
+the bias current, and the heat lowers the output resistance. It is lower than at
+any locked corner (70.0 dB at ss_hot) but keeps 5.7 dB above the 60 dB limit.
+No block needed a change, so no crossed corner became a row.

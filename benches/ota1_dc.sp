@@ -7,7 +7,7 @@ ota1_dc: OTA1 DC gain across a -0.4..+0.4 V differential output
 * gain_min_db = -1. The 1 Tohm paths from the OTA inputs to VCM only define the
 * operating point (5 s on 5 pF).
 .option num_threads=1
-.option reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear trtol=30
 .param tclk = {1/2.56e6}
 .param tlev = {7*tclk}
 .param trun = {6*tclk}

@@ -7,20 +7,20 @@ array set size {
     XMNB2  {w 4    l 1    m 2}
     XMNTR  {w 4    l 1    m 1}
     XMNT   {w 4    l 1    m 16}
-    XMNSP  {w 4    l 1    m 8}
-    XMNSN  {w 4    l 1    m 8}
-    XMNSR  {w 4    l 1    m 1}
+    XMNSP  {w 2    l 6    m 8}
+    XMNSN  {w 2    l 6    m 8}
+    XMNSR  {w 2    l 6    m 1}
     XMNB3  {w 2    l 0.5  m 2}
     XMNCR  {w 2    l 0.5  m 1}
     XMNCP  {w 2    l 0.5  m 8}
     XMNCN  {w 2    l 0.5  m 8}
-    XM1    {w 30   l 0.5  m 1}
-    XM2    {w 30   l 0.5  m 1}
-    XMPB1  {w 12   l 1    m 1}
-    XMPB3  {w 12   l 1    m 1}
-    XMPB4  {w 12   l 1    m 1}
-    XMPSP  {w 12   l 1    m 8}
-    XMPSN  {w 12   l 1    m 8}
+    XM1    {w 240  l 2    m 1}
+    XM2    {w 240  l 2    m 1}
+    XMPB1  {w 6    l 3    m 1}
+    XMPB3  {w 6    l 3    m 1}
+    XMPB4  {w 6    l 3    m 1}
+    XMPSP  {w 6    l 3    m 8}
+    XMPSN  {w 6    l 3    m 8}
     XMPBC1 {w 3    l 0.5  m 2}
     XMPB2  {w 3    l 0.5  m 2}
     XMPBC3 {w 3    l 0.5  m 2}
@@ -29,8 +29,8 @@ array set size {
     XMPCN  {w 3    l 0.5  m 8}
     XMINVN {w 0.42 l 0.15 m 1}
     XMINVP {w 0.84 l 0.15 m 1}
-    XRP    {w 0.35 l 52   m 1}
-    XRN    {w 0.35 l 47   m 1}
+    XRP    {w 0.35 l 80   m 1}
+    XRN    {w 0.35 l 80   m 1}
     XCCP   {w 7    l 7    m 1}
     XCCN   {w 7    l 7    m 1}
     XCRP   {w 7    l 7    m 1}
@@ -40,9 +40,13 @@ array set size {
     reset_n   {w 1    l 0.15 m 1}
     reset_p   {w 2    l 0.35 m 1}
 }
-# fingers in each half of the input pair quad; poly resistor segments
+# input pair: fingers in each half of an ABBA quad, quads in a row, rows; poly resistor segments
+# Split the pair over two rows of 10 um fingers: a row has a tap strip below it only,
+# and every n-diffusion must lie within 15 um of a p-tap (LU.2).
 set pair_fingers 2
-set resistor_segments 4
+set pair_quads 3
+set pair_rows 2
+set resistor_segments 8
 
 # connections: drain gate source, or the two terminals of a resistor or capacitor (top plate first)
 array set net {
@@ -71,6 +75,17 @@ array set net {
 }
 set ports {INP INN OUTP OUTN VOCM IB PH1 PH1B PH2 PH2B RUN VDD VSS}
 set probes {tail fp fn sp sn cms cmc vbcm}
+
+# spine order of the differential nets
+set differential {{crpb OUTP OUTN crnb} {fp fn} {sp sn} {crpt crnt}}
+
+# nets on metal3 straps over the input pair instead of spines, with their offsets
+# from the middle of the pair's source terminals
+set straps {tail 0 INP -0.8 INN 0.8}
+set strap_nets [dict keys $straps]
+
+# track order in the folding nodes' channels
+set track_order {fn tail VDD fp}
 
 # routing pitches (um)
 set track_pitch 0.56
@@ -102,6 +117,12 @@ proc interleave {a b count} {
     return $fingers
 }
 
+# ABBA quads of the input pair, repeated along a row
+proc quads {a b} {
+    set quad [concat [lrepeat $::pair_fingers $a] [lrepeat [expr {2 * $::pair_fingers}] $b] [lrepeat $::pair_fingers $a]]
+    return [concat {*}[lrepeat $::pair_quads $quad]]
+}
+
 # repeat each device in a list by its unit count
 proc units {args} {
     set fingers {}
@@ -120,25 +141,29 @@ foreach device [array names net] {
         XS*P     {set size($device) $size(switch_p)}
     }
 }
-set size(DUMMY) [dict create w [expr {[param XM1 w] / (2.0 * $pair_fingers)}] l [param XM1 l] m 0]
+set pair_split [expr {2 * $pair_fingers * $pair_quads * $pair_rows}]
+set size(DUMMY) [dict create w [expr {[param XM1 w] / double($pair_split)}] l [param XM1 l] m 0]
 
-# rows, bottom to top: tap kind, then groups of one size (kind, fingers, split of the width)
-set quad [concat [lrepeat $pair_fingers XM1] [lrepeat [expr {2 * $pair_fingers}] XM2] [lrepeat $pair_fingers XM1]]
+# rows, bottom to top: tap kind, then groups of one size (kind, fingers, split of the width);
+# a capacitor's bottom-plate landing is on the side given, towards the middle of its row
+set sink_half [expr {[param XMNSP m] / 2}]
 set rows [list \
     [list p {res XRN} {res XRP}] \
-    [list p {mos nlvt {XS1AN XS2AN XS1BN XS2BN XSRAN XSRBN XSRCN XS2DN XS1DN XS2CN XS1CN}} \
+    [list p {mos nlvt {XS1AN XS1CN XS2AN XS2CN XS1BN XS1DN XS2BN XS2DN XSRAN XSRBN XSRCN}} \
          {mos nlvt {XSRDN XSREN}} {mos n XMINVN}] \
-    [list p {mos n XMNSR} [list mos n [interleave XMNSP XMNSN [param XMNSP m]]]] \
-    [list p [list mos n [units XMNB3]] [list mos n [units XMNCP]] [list mos n [units XMNCN]] {mos n XMNCR}] \
+    [list p {mos n XMNSR} [list mos n [interleave XMNSP XMNSN $sink_half]]] \
+    [list p [list mos n [interleave XMNSN XMNSP $sink_half]]] \
+    [list p [list mos n [units XMNB3]] [list mos n [interleave XMNCP XMNCN [param XMNCP m]]] {mos n XMNCR}] \
     [list p {mos n {XMNT XMNT XMN0 XMN0 XMNT XMNT XMNT XMNT XMNB1 XMNB1 XMNT XMNT
                     XMNT XMNT XMNB2 XMNB2 XMNT XMNT XMNT XMNT XMN0 XMN0 XMNT XMNT}} {mos n XMNTR}] \
-    [list p {mos nlvt DUMMY} [list mos nlvt $quad [expr {2 * $pair_fingers}]] {mos nlvt DUMMY}] \
+    [list p {mos nlvt DUMMY} [list mos nlvt [quads XM1 XM2] $pair_split] {mos nlvt DUMMY}] \
+    [list p {mos nlvt DUMMY} [list mos nlvt [quads XM2 XM1] $pair_split] {mos nlvt DUMMY}] \
     [list n {mos p XMPB4} [list mos p [concat XMPB1 [interleave XMPSP XMPSN [param XMPSP m]] XMPB3]]] \
-    [list n [list mos p [units XMPBC1]] [list mos p [units XMPB2]] [list mos p [units XMPCP]] \
-         [list mos p [units XMPCN]] [list mos p [units XMPBC3]] [list mos p [units XMPBC4]]] \
-    [list n {mos plvt {XS1AP XS2AP XS1BP XS2BP XSRAP XSRBP XSRCP XS2DP XS1DP XS2CP XS1CP}} \
-         {mos plvt {XSRDP XSREP}} {mos p XMINVP}] \
-    [list - {cap XCRP} {cap XCCP} {cap XCCN} {cap XCRN}] \
+    [list n [list mos p [units XMPBC1]] [list mos p [units XMPB2]] \
+         [list mos p [interleave XMPCP XMPCN [param XMPCP m]]] [list mos p [units XMPBC3]] [list mos p [units XMPBC4]]] \
+    [list n {mos plvt {XS1AP XS1CP XS2AP XS2CP XS1BP XS1DP XS2BP XS2DP XSRAP XSRBP XSRCP}} \
+         {mos plvt {XSREP XSRDP}} {mos p XMINVP}] \
+    [list - {cap XCRP right} {cap XCCP right} {cap XCCN left} {cap XCRN left}] \
 ]
 
 # Remove the last build first, so that a failed run leaves no stale GDS behind.
@@ -281,7 +306,7 @@ proc res_island {device} {
     return $cells
 }
 
-proc cap_island {device} {
+proc cap_island {device side} {
     lassign $::net($device) top bottom
     set cell [new_cell]
     set parameters [dict create w [param $device w] l [param $device l]]
@@ -289,7 +314,7 @@ proc cap_island {device} {
     lassign [bbox_of m3] mx1 my1 mx2 my2
     lassign [bbox_of mimcc] cx1 cy1 cx2 cy2
     set xt [expr {($cx1 + $cx2) / 2.0}]
-    set xb [expr {$mx2 - 0.5}]
+    set xb [expr {$side eq "left" ? $mx1 + 0.5 : $mx2 - 0.5}]
     set via_y [expr {$my1 - 1.8}]
     # Bring the top plate down on metal4 past the bottom plate, then to metal3.
     set shapes [list \
@@ -326,7 +351,7 @@ foreach row $rows {
                 }
             }
             res {lappend islands {*}[res_island $kind]}
-            cap {lappend islands {*}[cap_island $kind]}
+            cap {lappend islands {*}[cap_island $kind $fingers]}
         }
     }
     lappend row_islands [list [lindex $row 0] $islands]
@@ -349,6 +374,22 @@ foreach device [array names net] {
         puts stderr "ota1: $device not drawn"
         exit 1
     }
+}
+
+# Keep the folding nodes off adjacent tracks: the nets of track_order that share a
+# channel take their places in it in that order, reversed in every other channel
+# that holds both ends, so that each end sees the same neighbours.
+set reversed 0
+proc order_tracks {names} {
+    set order $::track_order
+    if {[lindex $order 0] in $names && [lindex $order end] in $names} {
+        if {$::reversed} {set order [lreverse $order]}
+        set ::reversed [expr {!$::reversed}]
+    }
+    set places [lmap name $names {expr {$name in $order ? [lsearch $names $name] : [continue]}}]
+    set members [lmap name $order {expr {$name in $names ? $name : [continue]}}]
+    foreach place $places member $members {lset names $place $member}
+    return $names
 }
 
 # place rows bottom to top, with a tap strip and a track channel under each row
@@ -375,6 +416,7 @@ foreach row $row_islands {
             if {[lindex $term 3] eq "down" && [lindex $term 0] ni $below} {lappend below [lindex $term 0]}
         }
     }
+    set below [order_tracks $below]
     set base [expr {$y + 2 * $channel_margin + [llength $below] * $track_pitch}]
     set x $rows_x
     set top $base
@@ -431,29 +473,45 @@ foreach channel $channels {
 }
 set spine_nets {VSS VDD}
 foreach name [dict keys $seen] {
-    if {[dict get $seen $name] > 1 && $name ni $spine_nets} {lappend spine_nets $name}
+    if {[dict get $seen $name] > 1 && $name ni $spine_nets && $name ni $strap_nets} {lappend spine_nets $name}
 }
 
-# Put the two halves of each differential net side by side, so that their wires match.
-set halves {OUTP OUTN fp fn sp sn crpb crnb crpt crnt}
+# Put the halves of each differential group side by side and mirrored, so that
+# each half has the same neighbours and its wires match the other's.
 set ordered {}
 foreach name $spine_nets {
     if {$name in $ordered} continue
-    lappend ordered $name
-    set index [lsearch $halves $name]
-    set partner [lindex $halves [expr {$index ^ 1}]]
-    if {$index >= 0 && $partner in $spine_nets} {lappend ordered $partner}
+    set members [list $name]
+    foreach group $differential {
+        if {$name in $group} {set members [lmap member $group {expr {$member in $spine_nets ? $member : [continue]}}]}
+    }
+    lappend ordered {*}$members
 }
 set spine_nets $ordered
 set spine_x {}
 set x [expr {$rows_x - 1.5}]
 foreach name $spine_nets {
     dict set spine_x $name $x
-    dict set spine_low $name 1e9
-    dict set spine_high $name -1e9
     set x [expr {$x - $spine_pitch}]
 }
-puts "ota1: [llength $spine_nets] spines"
+
+# Find the middle of the pair: the middle of the tail terminals in the channel that holds most.
+set most 0
+foreach channel $channels {
+    set xs [lmap term [lindex $channel 3] {expr {[lindex $term 0] eq "tail" ? [lindex $term 1] : [continue]}}]
+    if {[llength $xs] > $most} {
+        set most [llength $xs]
+        set pair_middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    }
+}
+dict for {name offset} $straps {
+    dict set spine_x $name [expr {$pair_middle + $offset}]
+}
+foreach name [dict keys $spine_x] {
+    dict set spine_low $name 1e9
+    dict set spine_high $name -1e9
+}
+puts "ota1: [llength $spine_nets] spines, [llength $strap_nets] straps"
 
 proc spine_reach {name y} {
     dict set ::spine_low $name [expr {min([dict get $::spine_low $name], $y)}]
@@ -512,7 +570,8 @@ foreach channel $channels {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         if {[dict exists $spine_x $name]} {
             set sx [dict get $spine_x $name]
-            set x1 [expr {$sx - 0.2}]
+            set x1 [expr {min($x1, $sx - 0.2)}]
+            set x2 [expr {max($x2, $sx + 0.2)}]
             via_stack $sx $ty m2
             spine_reach $name $ty
         } elseif {$name ni $labelled} {
@@ -543,8 +602,8 @@ set well_low [lindex [lindex $well_rows 0] 0]
 set well_high [lindex [lindex $well_rows end] 1]
 rect nwell [expr {$rows_x - 0.6}] [expr {$well_low - 0.4}] [expr {$rows_right + 0.2}] [expr {$well_high + 0.4}]
 
-# spines, with labels
-foreach name $spine_nets {
+# spines and straps, with labels
+foreach name [dict keys $spine_x] {
     set sx [dict get $spine_x $name]
     set y1 [expr {[dict get $spine_low $name] - 0.3}]
     set y2 [expr {[dict get $spine_high $name] + 0.3}]

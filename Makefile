@@ -38,9 +38,14 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
-# every configuration, whole; its last line is the verdict
+# every configuration, whole and side by side (each writes only its own
+# build/signoff/NAME); each log's last line is its verdict
 signoff: layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@mkdir -p build
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  ( $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & done; wait
+	@status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/signoff-$$n.log; test "$$(cat build/signoff-$$n.rc)" = 0 || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending

@@ -45,9 +45,10 @@ signoff/docsdm.toml coef --corner tt`).
 
 ## Figures
 
-Every figure below is from the transistor-level schematic (SPICE of cells/ with
-estimated wire loads), from the `signoff run signoff/docsdm.toml` named in the
-README's results table; nothing is extracted and nothing comes from a model yet.
+Every figure below is from the first cut's transistor-level schematic (SPICE of
+cells/ with estimated wire loads), before ota1 was resized for noise and drawn,
+from the first landing's `signoff run signoff/docsdm.toml`. The README's results
+table holds the figures of the present cells, with the drawn core extracted.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|

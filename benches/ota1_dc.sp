@@ -1,6 +1,7 @@
 ota1_dc: OTA1 DC gain across a -0.4..+0.4 V differential output
 * ota1 in a charge amplifier of kit MIM capacitors (Cs = Ci = 5 pF a side), its
-* CMFB clocked. The output steps through 13 levels of 7 cycles each,
+* CMFB clocked. The output steps through 13 levels of 4 cycles each (the first
+* has 5 more, to settle from the reset),
 * +0.41 +0.40 +0.39 +0.3 ... -0.3 -0.39 -0.40 -0.41 V, read late in phase 2;
 * gain_min_db is the least of the gains between adjacent levels of -0.4..+0.4
 * and the local gains at either end (from -+0.39 to -+0.41). A fold-back prints
@@ -9,8 +10,9 @@ ota1_dc: OTA1 DC gain across a -0.4..+0.4 V differential output
 .option num_threads=1
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear trtol=30
 .param tclk = {1/2.56e6}
-.param tlev = {7*tclk}
+.param tlev = {4*tclk}
 .param trun = {6*tclk}
+.param tset = {trun + 5*tclk}
 .param cs_ = 1
 
 VDD vdd 0 {vdd}
@@ -41,13 +43,13 @@ RRUN run_s run 100
 * Differential source: vout = vsrc (Cs = Ci; the source on INP's Cs pushes OUTN down), half on each side.
 * Levels change at the start of a cycle, 1 ns edges, through 1 kohm.
 VSP srcp_s vcm_s PWL(0 0 {trun} 0
-+ {trun+1n} {0.41/2} {trun+tlev} {0.41/2} {trun+tlev+1n} {0.40/2} {trun+2*tlev} {0.40/2}
-+ {trun+2*tlev+1n} {0.39/2} {trun+3*tlev} {0.39/2} {trun+3*tlev+1n} {0.3/2} {trun+4*tlev} {0.3/2}
-+ {trun+4*tlev+1n} {0.2/2} {trun+5*tlev} {0.2/2} {trun+5*tlev+1n} {0.1/2} {trun+6*tlev} {0.1/2}
-+ {trun+6*tlev+1n} 0 {trun+7*tlev} 0 {trun+7*tlev+1n} {-0.1/2} {trun+8*tlev} {-0.1/2}
-+ {trun+8*tlev+1n} {-0.2/2} {trun+9*tlev} {-0.2/2} {trun+9*tlev+1n} {-0.3/2} {trun+10*tlev} {-0.3/2}
-+ {trun+10*tlev+1n} {-0.39/2} {trun+11*tlev} {-0.39/2} {trun+11*tlev+1n} {-0.40/2} {trun+12*tlev} {-0.40/2}
-+ {trun+12*tlev+1n} {-0.41/2})
++ {trun+1n} {0.41/2} {tset+tlev} {0.41/2} {tset+tlev+1n} {0.40/2} {tset+2*tlev} {0.40/2}
++ {tset+2*tlev+1n} {0.39/2} {tset+3*tlev} {0.39/2} {tset+3*tlev+1n} {0.3/2} {tset+4*tlev} {0.3/2}
++ {tset+4*tlev+1n} {0.2/2} {tset+5*tlev} {0.2/2} {tset+5*tlev+1n} {0.1/2} {tset+6*tlev} {0.1/2}
++ {tset+6*tlev+1n} 0 {tset+7*tlev} 0 {tset+7*tlev+1n} {-0.1/2} {tset+8*tlev} {-0.1/2}
++ {tset+8*tlev+1n} {-0.2/2} {tset+9*tlev} {-0.2/2} {tset+9*tlev+1n} {-0.3/2} {tset+10*tlev} {-0.3/2}
++ {tset+10*tlev+1n} {-0.39/2} {tset+11*tlev} {-0.39/2} {tset+11*tlev+1n} {-0.40/2} {tset+12*tlev} {-0.40/2}
++ {tset+12*tlev+1n} {-0.41/2})
 ESN srcn_s vcm_s srcp_s vcm_s -1
 RSP srcp_s srcp 1k
 RSN srcn_s srcn 1k
@@ -65,12 +67,12 @@ XO inp inn outp outn vocm ib ph1 ph1b ph2 ph2b run vdd vss ota1
 
 .control
 set num_threads=1
-tran 0.5n 37.890625u 0 5n
+tran 0.5n 24.609375u 0 5n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let tc = 390.625e-9
-let tl = 7*tc
-let t0 = 6*tc
+let tl = 4*tc
+let t0 = 11*tc
 * read each level 4 ns before the end of its last cycle (late in phase 2)
 let k = 1
 let vo = vector(13)

@@ -1,0 +1,159 @@
+docsdm design review
+====================
+
+This table holds every failing case found in the reviews of the plan (R1-R20)
+and of the first landing (S1-S3). For each it gives the severity, the fix or
+the reason for none, the test or run that covers it, and what that run gave.
+"Schematic" means the transistor-level SPICE of ``cells/`` with estimated wire
+loads. "Extracted" means the capacitance-only netlist that ``signoff extract``
+makes from the drawn ``ota1`` and ``int1_sc``. A part that is not built yet is
+named as such, and its row in ``signoff/pending`` keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result and the run that made it
+   * - R1
+     - main_tt flaky with a plain transform of 256 bits (up to 1.6 % FS from the DFT's end terms)
+     - high
+     - triangular 128-bit weighting, least-squares DC and fundamental at fs/256, divided by the weighting's gain, magnitude only (benches/bitstream.py)
+     - tests/test_bitstream.py on the ideal loop, 64 start phases; row main_tt
+     - worst 0.125 % FS over 64 phases (bar 0.3 %), half amplitude reads -50.0 %, short and non-binary records fail (pytest); main_tt not finished in this landing's runs (0.105-0.111 % FS in the first landing, schematic)
+   * - R2
+     - int1's settling seen in phase 2 only, while Cs2 loads y1 in phase 1
+     - high
+     - int1_step prints both phases and settle_ns takes the later; the AC decks take the worse phase
+     - int1_step at every corner; tests/test_settle.py picks the worse in both orders
+     - later phase at every corner, phase 2 / phase 1: tt 64.8 / 32.5, ss_cold 115.2 / 66.5, ss_hot 90.2 / 42.2, ff_cold 61.8 / 26.0, ff_hot 58.5 / 33.3 ns (signoff run signoff/int1.toml, 2026-12-20, extracted); the copy with Cs2 removed was run in the first landing only (11.3 to 0 ns at tt, schematic)
+   * - R3
+     - exactness checked on counts, not charge (Cd2 with no phase-1 level passes a count check)
+     - high
+     - plate levels per phase in int1_sc, int2_sc and dac; coefficient bench coef; planted fault cd2_no_phase1_level
+     - row coef_exact (0.5 %) at tt; the fault in the sign-off run
+     - b1/a1 = 0.9989 and b2/(2 a1 a2) = 1.0007, coef_err_pct 0.113 % at tt (signoff sim of coef, schematic); with the extracted int1_sc 0.599 %, missed (a1 0.5 % high from the array's fringe capacitance; signoff/pending, docsdm-layout-keys); the fault cd2_no_phase1_level was caught in the first landing (66.4 %) and is rerun by this landing's CI
+   * - R4
+     - ota1_dc neither extracted nor resolved
+     - high
+     - ota1 is a drawn leaf; 9 levels plus the end pairs, gain between adjacent levels, reltol 1e-6
+     - tests/test_ota1_dc_extraction.py (an ideal amplifier of known gain); ota1_gain and ota1_gain_drawn on the extracted ota1
+     - a gain of 1000 reads 60.0 dB and 500 reads 53.98 dB (pytest); ota1_gain_drawn least 66.40 dB at ff_hot on the extracted ota1 (signoff run signoff/int1.toml, 2026-12-20, extracted); the step cap, trtol and level changes to the deck left the gain within 0.01 dB at tt and raised it by 0.28 dB at ss_hot, where the first level now settles longer (signoff sim, extracted); the reltol 1e-6 against 1e-7 comparison was made in the first landing only
+   * - R5
+     - output CM of 0.9 V starves the PMOS stack at 1.62 V
+     - medium
+     - VOCM = 0.8 V from the bias string for the CMFB and Cs2's phase-2 level
+     - ota1_dc prints gain_neg_db and gain_pos_db
+     - ends within 2.7 dB at every corner: ss_cold 74.96 / 74.79, ss_hot 69.07 / 68.16, ff_hot 66.40 / 69.10 dB, negative / positive end (signoff run signoff/int1.toml, 2026-12-20, extracted)
+   * - R6
+     - AC and noise decks have no operating point with the switches frozen
+     - high
+     - bench-only 1e9 H paths with the clocked levels; each deck prints its CM error and voids its margins when out (doc/notes/ota-ac-dc-paths.md)
+     - ota1_ac, ota2_ac, ota1_noise at every corner
+     - CM error 5.4-8.8 mV (ota1) and 2.0-2.9 mV (ota2), least drain-source voltage 296 mV and more at the crossed corners (make crossed, schematic); a 0.3 V error in the CMFB level of a scratch copy gave 286 mV of CM error and voided both margins (signoff sim at tt, schematic); the comparison with a clocked small-step overshoot was not run
+   * - R7
+     - no defined start state: CMFB and input CM need 35-45 cycles from an arbitrary point
+     - high
+     - integrators in reset and the SR latch set until RUN, 32 cycles after PD falls; decks count from RUN
+     - row cm_at_run (wake deck); mod_dc_ic from .ic with every OTA node 0.4 V off against mod_dc from reset (make start-state)
+     - cm_at_run at most 4.48 cycles (ss_cold; 3.48 at tt) after a 77 mV kick when the reset opens (signoff sim of wake, extracted int1_sc); the disturbed start differs from the reset by 0 to 0.096 % FS at the five corners, within 0.2 % FS (make start-state, schematic, doc/notes/start-state.md)
+   * - R8
+     - bias spread of +-25 % unattainable
+     - medium
+     - spread stated (0.70x to 1.39x of typical); slew sized at the low end, headroom at ss_hot
+     - bias_dc at every corner and the crossed corners; int1_step prints its t90
+     - IB1 7.39 to 13.47 uA at the crossed corners (bias_dc, schematic); int1's phase-2 t90 65.2 ns at ss_cold (signoff run signoff/int1.toml, 2026-12-20, extracted)
+   * - R9
+     - decimator wraps +FS to -FS and flags fill words as valid
+     - high
+     - unsigned count, subtract 2^20, shift, saturate; DVALID low for 3 words after RUN
+     - sinc3_tb and sinc3_reset rows
+     - not built yet (signoff/pending: sinc3)
+   * - R10
+     - the sign-off run had no time budget
+     - medium
+     - budgets per cycle and per run; superseded by R16
+     - doc/notes/run-budget.md
+     - see R16
+   * - R11
+     - int1's settling budget undercounts slew and load
+     - high
+     - tail of 40 uA at tt, GBW into the counted load, settling budget per corner
+     - int1_step on the extracted ota1 and int1_sc at every corner (rows int1_settle, int1_settle_drawn)
+     - settle_ns 58.5-115.2 ns, worst at ss_cold, against 120 ns design and 150 ns limit (signoff run signoff/int1.toml, 2026-12-20, extracted); output headroom is not printed
+   * - R12
+     - power-down current misses 1 uA at ff_hot once the decimator is counted
+     - medium
+     - pd counts the decimator once it exists; a header cuts its supply in PD
+     - pd at 85 C at every corner (row ipd_stretch)
+     - ipd_stretch 0.404 uA at ff_hot, 85 C, the analog part only (signoff sim of pd, extracted int1_sc); the decimator is not built yet (signoff/pending: pd-decimator)
+   * - R13
+     - noise budget does not reach 80 dB
+     - high
+     - harmonics at -90 dBc, OTA1 thermal and 1/f each at most 9 uV, the model integrates OTA noise to its closed-loop bandwidth
+     - rows ota1_thermal_noise and ota1_flicker_noise; the model's noise-path test
+     - both OTA1 noise rows met: thermal at most 8.43 uV (ff_hot, schematic) and 8.19 uV (ff_hot, extracted), 1/f at most 5.2 uV; the model and its noise-path test are not built yet (signoff/pending: model)
+   * - R14
+     - odd unit counts break the common centroid
+     - medium
+     - Cu1 = 0.5 pF, Cs1 = 2 and Ci1 = 10 units a side; gains.py keeps int1's counts even
+     - tests/test_gains.py; layout/int1_sc.tcl prints each capacitor's centroid offset and fails beyond one grid step
+     - 2 and 10 units with exact transfers (pytest); centroid offsets 0.000 um for Cs1p, Cs1n, Ci1p and Ci1n (layout/int1_sc.tcl, make layout)
+   * - R15
+     - OTA1's 1/f noise is twice its budget (18.7 uV)
+     - high
+     - input pair 240/2, sinks 8 x 2/6, sources 8 x 6/3, 80 kohm cascode-gate resistors (doc/notes/ota1-noise-resize.md)
+     - ota1_noise with rows ota1_thermal_noise and ota1_flicker_noise (9 uV) at every corner; tests/test_noise.py
+     - 1/f 17.4-19.3 uV before, 4.7-5.1 uV after; thermal 8.3-16.0 uV before, 5.4-8.4 uV after (signoff sim of ota1_noise at the five corners, schematic, doc/notes/ota1-noise-resize.md); extracted at tt 7.15 / 4.95 uV, at ff_hot 8.19 / 4.97 uV (signoff sim, extracted)
+   * - R16
+     - the run budget does not fit a 2-core machine
+     - high
+     - KLU and device bypass on the transient decks, clkgen_phase's wake counts at 2 ns steps, faults on short benches
+     - time of a mod_dc run at tt per cycle; the clean-clone CI run pinned to two cores (doc/notes/run-budget.md)
+     - 4.27 s of CPU a modulator cycle alone (200-cycle mod_dc at tt, extracted core), against 0.7 s; the pinned two-core run was not made; three attempts and their figures in doc/notes/run-budget.md; open (signoff/pending: run-budget)
+   * - R17
+     - ota1_ac's saturation guard breaks on the extracted netlist (@m probes)
+     - high
+     - inner nets tail, fp, fn, sp, sn, cms, cmc, vbcm labelled on metal in ota1's top cell; the AC decks guard with node voltages and the OTA's gain at 1 kHz
+     - ota1_ac and ota1_noise with the layout key (extracted ota1)
+     - ota1_ac with the guard on node voltages ran on the extracted ota1 at tt (pm_deg 85.9 deg on the first drawn ota1, signoff sim, extracted); signoff/docsdm.toml now simulates ota1 from its schematic (signoff/pending: ota1-docsdm-key)
+   * - R18
+     - the joining wires of int1 vanish with the layout
+     - medium
+     - the estimates on SUMP/SUMN, OUTP/OUTN and S1P/S1N moved from int1_sc.spice to int1.spice
+     - int1_step on the extracted cells with and without them
+     - phase 2 settles in 64.78 ns with them against 61.73 ns without, 4.9 %, above the 2 % expected; phase 1 32.50 against 32.57 ns (signoff sim of int1_step at tt, extracted); the estimates stay at the int1 level
+   * - R19
+     - planted faults that cannot move their rows
+     - medium
+     - the layout fault says which check catches it; the model's circuit fault is aimed at sndr
+     - fault ci1_plates_crossed in signoff/int1.toml (LVS); fault cd2_no_phase1_level (coef_exact)
+     - ci1_plates_crossed caught by LVS (signoff run signoff/int1.toml, 2026-12-20, extracted); cd2_no_phase1_level caught by coef_exact in the first landing's run; the model's circuit fault is not built yet (signoff/pending: faults-remaining)
+   * - R20
+     - the wake count depends on where PD is released (31 instead of 32)
+     - high
+     - PD's release synchronised to CLK by two flip-flops; the counter starts at 1 (doc/notes/clkgen-wake-count.md)
+     - clkgen_phase releases PD early and late in CLK high and in CLK low; row wake_cycles holds each to 32
+     - 32, 32 and 32 at tt and at the five crossed corners (signoff sim and make crossed, schematic)
+   * - S1
+     - the model's white noise draws shrink OTA1's 1/f noise
+     - high
+     - the model draws the thermal part white and the 1/f part as a 1/f-shaped sequence; ota1_noise prints white density and 1/f corner apart
+     - the model's noise-path test
+     - model not built yet (signoff/pending: model); ota1_noise's split figures exist (white density 13.7 nV/rtHz and 1/f corner 28 kHz at tt)
+   * - S2
+     - supply rising with PD low leaves the wake counter unreset
+     - high
+     - RC power-on reset into a Schmitt inverter holds the counter and the synchronising flip-flops
+     - clkgen_por ramps VDD with PD low; row power_on_reset
+     - run_early 0 at tt, ss_cold and ff_hot (signoff sim of clkgen_por, schematic)
+   * - S3
+     - ota1_dc averages the last 0.1 V
+     - medium
+     - levels at +-0.39, 0.40, 0.41 V; local gains at either end enter gain_min_db
+     - tests/test_ota1_dc_extraction.py folds an ideal amplifier at either end
+     - the fold reads 51.5 dB at the end where it is, in both orders, against 60.0 dB flat (pytest)

@@ -28,64 +28,110 @@ a = b = 0.5 gives 0.76 V and 0.68 V, beyond the +-0.4 V in which the OTAs are
 linear at 1.62 V. `python3 design/gains.py --check` reads the unit counts from
 the netlists and fails unless both transfers are exactly the targets.
 
+The first integrator's core is drawn: `layout/ota1.tcl` and `layout/int1_sc.tcl`
+are Magic scripts that place the kit's device generators and wire them
+directly. The capacitor array of int1_sc (24 units and a ring of dummies) is
+common-centroid, and ota1's input pair is a common-centroid array of ABBA quads.
+The drawn core is signed off in `signoff/int1.toml`, where ota1_dc and int1_step
+run on both extracted netlists. `signoff/docsdm.toml` still simulates both cells
+from their schematics: the extracted ota1 made the whole run too long for CI, and
+the drawn array moves a1 by 0.5 % (signoff/pending, docsdm-layout-keys).
+OTA1 was resized for noise before it was drawn: its input pair is 240/2 um, so its
+1/f noise in band is about 5 uV (doc/notes/ota1-noise-resize.md).
+
+| drawn cell | size | wiring (extracted) |
+|---|---|---|
+| ota1 | 88.9 x 171.6 um | 1263 fF |
+| int1_sc | 165.7 x 170.3 um | 1273 fF |
+
+The pictures are `doc/ota1_layout.png` and `doc/int1_sc_layout.png`, and
+`doc/int1_settle.png` shows int1's settling in both phases on the extracted cells.
+
 ## Results
 
-From the whole sign-off run that `.ci/run` made on a clean clone of this landing
-(`signoff run signoff/docsdm.toml`, 2026-12-20: SIGNOFF OPEN, 30.7 minutes on 8
-cores). Every figure comes from the transistor-level schematic (SPICE of
-`cells/` with estimated wire loads): nothing is extracted yet and the model is
-not built, so no figure comes from either.
+The figures below come from several runs made while this landing was built,
+named in the last column and listed after the table. Each says whether it came
+from a schematic or an extracted netlist. Nothing comes from the model yet.
 
-| row | figure | limit | corners | worst (where) | from | status |
-|---|---|---|---|---|---|---|
-| ota1_gain | ota1_dc.gain_min_db | >= 60 dB | all five | 68.21 dB (ss_hot) | schematic (spec: extracted) | met on the schematic; extraction pending |
-| ota1_gain_mc | ota1_dc.gain_min_db, 30 seeds | >= 54 dB | ss_cold, ss_hot | 64.94 dB (ss_cold, seed 6) | schematic | met |
-| int1_settle | int1_step.settle_ns | <= 150 ns | all five | 87.9 ns (ss_cold; phase 2 87.9, phase 1 30.6) | schematic (spec: extracted) | met on the schematic; extraction pending |
-| dc_transfer | mod_dc.err_pctfs, dcin -0.5, 0, 0.5 | <= 2 % FS | all five | 0.048 % FS | schematic | met |
-| main_tt | mod_sine.gain_err_pctfs | <= 2 % FS | tt | 0.111 % FS | schematic | met |
-| idd | mod_sine.idd_ma | <= 0.6 mA | tt | 0.177 mA | schematic | met |
-| ota1_pm, ota1_cm_pm | ota1_ac.pm_deg, cm_pm_deg | >= 45 deg | all five | 82.2 deg, 90.0 deg (ff_cold) | schematic | met |
-| ota2_pm, ota2_cm_pm | ota2_ac.pm_deg, cm_pm_deg | >= 45 deg | all five | 64.8 deg (ss_cold), 71.3 deg (tt) | schematic | met |
-| bias_start | startup.start_us | <= 10 us | all five | 0.91 us (ss_cold) | schematic | met |
-| ipd_stretch (stretch) | pd.ipd_ua at 85 C | <= 1 uA | all five | 0.273 uA (ff), decimator not included | schematic | met, stretch |
-| sndr, sndr_stretch | sndr.sndr_db | >= 74 dB (80) | ss_cold, ss_hot | - | model | not built: pending |
-| model_agree | model_agree.agree_pct | <= 10 % | all five | - | model | not built: pending |
-| sinc3_bench, sinc3_reset, sinc3_route, sinc3_setup, sinc3_hold | sinc3_* | 0 / >= 0 | tt | - | logic | not built: pending |
-| coef_exact (project) | coef.coef_err_pct | <= 0.5 % | tt | 0.085 % | schematic | met |
-| power_on_reset (project) | clkgen_por.run_early | 0 | all five | 0 | schematic | met |
-| wake_cycles (project) | clkgen_phase.run_cycles | 32 | all five | 32 | schematic | met |
-| nonoverlap, early_edge (project) | clkgen_phase | 1-10 ns; >= 0.5 ns | all five | 1.67 ns, 0.82 ns (ff_cold) | schematic | met |
-| cmp_resolve (project) | cmp_res.t_res_ns | <= 20 ns | all five | 1.93 ns (ss_cold) | schematic | met |
-| cm_at_run (project) | wake.cm_cycles | <= 32 cycles | all five | 3.5 cycles (ss_cold), after a 56 mV kick when the reset opens | schematic | met |
+| row | limit | worst (where) | from | run |
+|---|---|---|---|---|
+| ota1_gain, ota1_gain_drawn | >= 60 dB, all five corners | 66.40 dB (ff_hot) | extracted ota1, bias schematic | A, and B with the same figures |
+| ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 64.93 dB (ss_hot, sample 29) | extracted ota1 | B |
+| int1_settle, int1_settle_drawn | <= 150 ns, all five corners | 115.2 ns (ss_cold; phase 1 66.5 ns) | extracted ota1 and int1_sc, others schematic | A, and B with the same figures |
+| dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5, all five corners | 0.048 % FS at dcin 0 (all five corners); 0.144 % FS at dcin 0.5 (tt); dcin -0.5 not rerun since the resize | schematic | C (dcin 0), D (dcin 0.5) |
+| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | not finished in this landing's runs; 0.111 % FS and 0.177 mA in the first landing | extracted int1_sc, others schematic | E |
+| ota1_pm, ota1_cm_pm | >= 45 deg, all five corners | 73.4 deg (ff_cold); 90.5 deg (ss_cold) | schematic | D |
+| ota1_thermal_noise, ota1_flicker_noise | <= 9 uV, all five corners | 8.43 uV (ff_hot); 5.13 uV (ss_hot) | schematic | D |
+| ota1_offset | <= 5 mV (3 sigma), 30 samples at tt | 1.52 mV | schematic | D |
+| ota2_pm, ota2_cm_pm | >= 45 deg, all five corners | 76.1 deg, 72.1 deg at tt; 69.1 deg (ss_rc_low), 70.6 deg (ss_cold_hv) at the crossed corners; the other locked corners not rerun since the deck was repaired | schematic | F, G |
+| bias_start | <= 10 us, all five corners | 0.77 us (ss_rc_low, crossed); the locked corners not rerun (cell unchanged, 0.91 us at ss_cold in the first landing) | schematic | G |
+| ipd_stretch (stretch) | <= 1 uA at 85 C | 0.404 uA (ff_hot), the decimator not included | extracted int1_sc, others schematic | E |
+| coef_exact | <= 0.5 %, tt | 0.113 % on the schematic; 0.599 % with the extracted int1_sc (missed, signoff/pending) | schematic; extracted int1_sc | E |
+| wake_cycles, nonoverlap, early_edge | 32; 1-10 ns; >= 0.5 ns | 32, 32, 32 at tt and at the five crossed corners; 1.67 ns, 0.77 ns (ff_rc_high, crossed) | schematic | F, G |
+| power_on_reset | 0 | 0 at tt, ss_cold and ff_hot (the reset ends at 17.5, 26.2 and 13.8 us) | schematic | E |
+| cmp_resolve | <= 20 ns | 1.55 ns (ss_rc_low, crossed) | schematic | G |
+| cm_at_run | <= 32 cycles | 4.48 cycles (ss_cold; 3.48 at tt), after a 77 mV kick when the reset opens | extracted int1_sc, others schematic | E |
+| sndr, sndr_stretch, model_agree | >= 74 (80) dB; <= 10 % | - | model | not built: pending |
+| sinc3_bench, sinc3_reset, sinc3_route, sinc3_setup, sinc3_hold | 0; >= 0 ns | - | logic | not built: pending |
+
+The runs, all on 2026-12-20 on this machine:
+
+| run | what |
+|---|---|
+| A | `signoff run signoff/int1.toml` (the drawn core, extracted): DRC, LVS and extraction pass, the layout fault is caught by LVS, and both rows hold on the extracted cells but stand pending, because their benches also hold undrawn blocks (signoff/pending) |
+| B | `.ci/run` on a clean clone with ota1's layout key still in signoff/docsdm.toml, stopped after ota1_dc and int1_step, when it was on course for more than 120 minutes |
+| C | `make start-state` (mod_dc at dcin 0 from reset at the five corners, schematic) |
+| D | `signoff sim` of each bench at the five corners, on the resized ota1's schematic (doc/notes/ota1-noise-resize.md) |
+| E | `signoff sim signoff/docsdm.toml` at the corners named: mod_sine, pd and wake with int1_sc extracted and ota1 from its schematic, clkgen_por from the schematic, coef both ways |
+| F | `signoff sim` of ota2_ac and clkgen_phase at tt |
+| G | `make crossed` (doc/notes/crossed-corners.md) |
+
+No whole `signoff run signoff/docsdm.toml` of these cells finished in this landing.
+The CI run of this landing makes one.
 
 The planted fault `cd2_no_phase1_level` (Cd2 without its phase-1 level, review
-R3) turns coef_exact from met to failed (66.4 % in a `signoff sim` of the patched
-copy at tt): caught in the same run. `make run` remakes `doc/mod_sine_tt.png`
-(benches/plot_run.py) from its mod_sine run at tt.
+R3) must turn coef_exact from met to failed, and the layout fault
+`ci1_plates_crossed` (Ci1's bottom plates on the wrong outputs in
+`layout/int1_sc.tcl`) must fail LVS. Run A caught the layout fault. The CI run
+of this landing runs both.
+
+`make run` remakes `doc/mod_sine_tt.png` from its mod_sine run at tt, and `make
+plots` remakes the pictures of the drawn cells and `doc/int1_settle.png`.
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine with the project's tools:
 
     make run     # the main job at typical: -3 dBFS sine and three DC inputs, PNG of y1, y2, bits
-    make test    # pytest, the gain check, and `signoff run` on each configuration
+    make test    # pytest, the gain check, the layouts, and `signoff run` on each configuration
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff
-help`), and ngspice with the SKY130 kit under $PDK_ROOT. `make test` ends with
-`signoff run signoff/docsdm.toml`; only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`
-with its reason; CI prints that list. `.ci/run` installs the Python packages and
-calls `make test`.
+help`), ngspice, Magic, Netgen and KLayout, and the SKY130 kit under $PDK_ROOT.
+`make test` ends with `signoff run` on `signoff/docsdm.toml` and
+`signoff/int1.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending` with its
+reason. CI prints that list. `.ci/run` installs the Python packages and calls
+`make test`.
+
+Runs that are too long for CI are make targets, and their results are recorded:
+`make crossed` (the crossed corners, doc/notes/crossed-corners.md), `make
+start-state` (the disturbed start against the reset, doc/notes/start-state.md)
+and `make cmp-offset` (the comparator's offset over 30 mismatch samples).
 
 ## Layout of the project
 
 - `cells/` one block a file (hand-written SPICE): `bias`, `ota1`, `ota2`, `tg`,
   `int1_sc`, `int2_sc`, `dac`, `cmp`, `clkgen` (leaf cells of the sign-off), and
   the levels above them, `int1`, `int2`, `dsm`, which decks include.
+- `layout/` the Magic scripts of the drawn cells (`ota1.tcl`, `int1_sc.tcl`) and
+  the PNG script.
 - `benches/` ngspice decks, `interface.sp` (the conditions every modulator deck
-  shares) and the measurement scripts (`bitstream.py`, `settle.py`, `coef.py`).
+  shares) and the measurement scripts.
 - `design/gains.py` the low-swing gain search and the exact-transfer check.
-- `signoff/` the locked limits (a copy), the configuration and the open items.
+- `signoff/` the locked limits (copies), the configurations `docsdm.toml` (kind
+  models) and `int1.toml` (kind analog, the drawn core), `outside/outside.toml`
+  for the runs outside CI, and the open items.
 - `tests/` pytest for the measurement code and the gain check; `tests/faults/`
   planted faults.
-- `doc/` the review table (`review.md`), design notes (`notes/`) and plots.
+- `doc/` the review table (`design_review.rst`), design notes (`notes/`), the
+  datasheet's first cut and plots.

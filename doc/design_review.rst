@@ -24,7 +24,7 @@ named as such, and its row in ``signoff/pending`` keeps it open.
      - high
      - triangular 128-bit weighting, least-squares DC and fundamental at fs/256, divided by the weighting's gain, magnitude only (benches/bitstream.py)
      - tests/test_bitstream.py on the ideal loop, 64 start phases; row main_tt
-     - worst 0.125 % FS over 64 phases (bar 0.3 %), half amplitude reads -50.0 %, short and non-binary records fail (pytest); main_tt not finished in this landing's runs (0.105-0.111 % FS in the first landing, schematic)
+     - worst 0.125 % FS over 64 phases (bar 0.3 %), half amplitude reads -50.0 %, short and non-binary records fail (pytest); main_tt 0.022 % FS at tt (signoff sim of mod_sine, extracted int1_sc, ota1 schematic)
    * - R2
      - int1's settling seen in phase 2 only, while Cs2 loads y1 in phase 1
      - high

@@ -59,7 +59,7 @@ from a schematic or an extracted netlist. Nothing comes from the model yet.
 | ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 64.93 dB (ss_hot, sample 29) | extracted ota1 | B |
 | int1_settle, int1_settle_drawn | <= 150 ns, all five corners | 115.2 ns (ss_cold; phase 1 66.5 ns) | extracted ota1 and int1_sc, others schematic | A, and B with the same figures |
 | dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5, all five corners | 0.048 % FS at dcin 0 (all five corners); 0.144 % FS at dcin 0.5 (tt); dcin -0.5 not rerun since the resize | schematic | C (dcin 0), D (dcin 0.5) |
-| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | not finished in this landing's runs; 0.111 % FS and 0.177 mA in the first landing | extracted int1_sc, others schematic | E |
+| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | 0.022 % FS; 0.174 mA | extracted int1_sc, others schematic | E |
 | ota1_pm, ota1_cm_pm | >= 45 deg, all five corners | 73.4 deg (ff_cold); 90.5 deg (ss_cold) | schematic | D |
 | ota1_thermal_noise, ota1_flicker_noise | <= 9 uV, all five corners | 8.43 uV (ff_hot); 5.13 uV (ss_hot) | schematic | D |
 | ota1_offset | <= 5 mV (3 sigma), 30 samples at tt | 1.52 mV | schematic | D |

@@ -55,7 +55,7 @@ from a schematic or an extracted netlist. Nothing comes from the model yet.
 
 | row | limit | worst (where) | from | run |
 |---|---|---|---|---|
-| ota1_gain, ota1_gain_drawn | >= 60 dB, all five corners | 66.40 dB (ff_hot) | extracted ota1, bias schematic | A, and B with the same figures |
+| ota1_gain, ota1_gain_drawn | >= 60 dB, all five corners | 66.35 dB (ff_hot; 66.40 dB in B, before ota1_dc was shortened) | extracted ota1, bias schematic | A, B |
 | ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 64.93 dB (ss_hot, sample 29) | extracted ota1 | B |
 | int1_settle, int1_settle_drawn | <= 150 ns, all five corners | 115.2 ns (ss_cold; phase 1 66.5 ns) | extracted ota1 and int1_sc, others schematic | A, and B with the same figures |
 | dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5, all five corners | 0.048 % FS at dcin 0 (all five corners); 0.144 % FS at dcin 0.5 (tt); dcin -0.5 not rerun since the resize | schematic | C (dcin 0), D (dcin 0.5) |
@@ -78,7 +78,7 @@ The runs, all on 2026-12-20 on this machine:
 
 | run | what |
 |---|---|
-| A | `signoff run signoff/int1.toml` (the drawn core, extracted): DRC, LVS and extraction pass, the layout fault is caught by LVS, and both rows hold on the extracted cells but stand pending, because their benches also hold undrawn blocks (signoff/pending) |
+| A | `signoff run signoff/int1.toml` on the final cells and decks (the drawn core, extracted): SIGNOFF OPEN in 5 min 18 s on 8 cores. DRC, LVS and extraction pass, the layout fault is caught by LVS, and both rows hold on the extracted cells but stand pending, because their benches also hold undrawn blocks (signoff/pending) |
 | B | `.ci/run` on a clean clone with ota1's layout key still in signoff/docsdm.toml, stopped after ota1_dc and int1_step, when it was on course for more than 120 minutes |
 | C | `make start-state` (mod_dc at dcin 0 from reset at the five corners, schematic) |
 | D | `signoff sim` of each bench at the five corners, on the resized ota1's schematic (doc/notes/ota1-noise-resize.md) |

@@ -65,14 +65,17 @@ RDCN inn vcm 1e12
 
 XO inp inn outp outn vocm ib ph1 ph1b ph2 ph2b run vdd vss ota1
 
+.csparam tlev = {tlev}
+.csparam tset = {tset}
+.csparam tend = {tset + 13*tlev}
+
 .control
 set num_threads=1
-tran 0.5n 24.609375u 0 5n
+tran 0.5n $&tend 0 5n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
-let tc = 390.625e-9
-let tl = 4*tc
-let t0 = 11*tc
+let tl = tlev
+let t0 = tset
 * read each level 4 ns before the end of its last cycle (late in phase 2)
 let k = 1
 let vo = vector(13)

@@ -4,14 +4,15 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS_DRAWN := ota1 int1_sc
+CELLS_DRAWN := ota1 int1_sc bias
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
+OWN := $(CELLS_DRAWN:%=build/own/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run test pytest gains layout signoff pending coef plot plots crossed start-state cmp-offset clean
+.PHONY: run test pytest gains layout own signoff pending coef plot plots crossed start-state cmp-offset clean
 
 # main job at typical: the modulator converting a -3 dBFS sine and three DC inputs
-run: layout
+run: layout own
 	$(SIGNOFF) sim signoff/docsdm.toml mod_sine --corner tt
 	$(SIGNOFF) sim signoff/docsdm.toml mod_dc --corner tt
 	$(MAKE) plot
@@ -38,9 +39,18 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
+# own extraction of the drawn cells, parallel devices merged
+own: $(OWN)
+
+build/own/%.spice: build/gds/%.gds layout/extract.tcl
+	@mkdir -p build/own
+	rm -f $@
+	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
+	test -s $@
+
 # every configuration, whole and side by side (each writes only its own
 # build/signoff/NAME); each log's last line is its verdict
-signoff: layout
+signoff: layout own
 	@mkdir -p build
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  ( $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & done; wait
@@ -58,6 +68,7 @@ coef:
 plots: layout
 	$(PYTHON_EXE) layout/png.py build/gds/ota1.gds ota1 doc/ota1_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/int1_sc.gds int1_sc doc/int1_sc_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/bias.gds bias doc/bias_layout.png
 	$(SIGNOFF) sim signoff/int1.toml int1_step --corner tt --out build/signoff/int1.sim.int1_step
 	$(PYTHON) benches/plot_settle.py build/signoff/int1.sim.int1_step doc/int1_settle.png
 

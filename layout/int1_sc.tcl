@@ -60,10 +60,11 @@ set m3_x 8.76
 set m3_y 8.03
 
 # array: 8 x 6 units, the outer ring dummies
-# Space units and tracks so that every metal3 of another net stays 1.34 um
-# from a capm (capm.11); this sets both pitches.
+# Space the rows so that every metal3 of another net stays 1.34 um from a capm
+# (capm.11) with ten tracks in each channel; px leaves room for a metal4 shield
+# between neighbouring units.
 set px 19.0
-set py 24.8
+set py 26.0
 set pattern {
     {Ci1p Ci1n Ci1p Ci1n Ci1p Ci1n}
     {Ci1n Ci1p Cs1p Cs1n Ci1n Ci1p}
@@ -72,12 +73,15 @@ set pattern {
 }
 array set top {Cs1p T1P Cs1n T1N Ci1p SUMP Ci1n SUMN}
 array set bottom {Cs1p S1P Cs1n S1N Ci1p OUTP Ci1n OUTN}
-array set slot {OUTP 0 SUMP 1 T1P 2 S1P 3 S1N 4 T1N 5 SUMN 6 OUTN 7}
-array set spine {S1P -77.0 T1P -78.0 SUMP -79.0 OUTP -80.0 S1N 77.0 T1N 78.0 SUMN 79.0 OUTN 80.0}
+# channel slots from the bottom: bottom plates, shield, top plates, guard beside
+# the next row; spines from the outside in
+array set slot {OUTP 0 OUTN 1 S1P 2 S1N 3 SHIELD 4 T1P 5 T1N 6 SUMP 7 SUMN 8 GUARD 9}
+array set spine {S1P -81.0 OUTP -80.0 SUMP -78.0 T1P -77.0 S1N 81.0 OUTN 80.0 SUMN 78.0 T1N 77.0}
+set shield_x 79.0
 
 proc unit_x {c} { return [expr {($c - 3.5) * $::px}] }
 proc unit_y {r} { return [expr {$r * $::py}] }
-proc track_y {r net} { return [expr {[unit_y $r] + 9.4 + $::slot($net) * 0.8}] }
+proc track_y {r net} { return [expr {[unit_y $r] + 9.2 + $::slot($net) * 0.8}] }
 
 # units
 for {set r 0} {$r < 6} {incr r} {
@@ -102,7 +106,18 @@ for {set r 0} {$r < 6} {incr r} {
     }
 }
 
-# stubs from each unit to its tracks in the channel above
+# metal4 shields between columns, from the bottom dummy row to the top one
+# Shield every unit's bottom-plate strip from its neighbour's top plate, so that
+# no unit couples to a plate of another capacitor.
+for {set c 0} {$c < 7} {incr c} {
+    set x [expr {[unit_x $c] + 9.34}]
+    rect m4 $x [unit_y 0] [expr {$x + 0.6}] [unit_y 5]
+}
+
+# stubs: top plates down to the channel below, bottom plates up to the channel above
+# Keep the top-plate tracks (T1P, SUMP) and the bottom-plate tracks (S1P, OUTP)
+# on either side of a grounded track, so that no wire adds capacitance in
+# parallel with Cs1 or Ci1 beyond each unit's own.
 set centroid [dict create]
 for {set a 0} {$a < 4} {incr a} {
     set r [expr {$a + 1}]
@@ -114,10 +129,10 @@ for {set a 0} {$a < 4} {incr a} {
 
         set net $top($cap)
         set xs [expr {$x + $capm_dx}]
-        set yt [track_y $r $net]
-        rect m4 [expr {$xs - 0.2}] [expr {$y + $top_h - 0.1}] [expr {$xs + 0.2}] [expr {$yt + 0.4}]
+        set yt [track_y [expr {$r - 1}] $net]
+        rect m4 [expr {$xs - 0.2}] $yt [expr {$xs + 0.2}] [expr {$y - $top_h + 0.1}]
         via via3 $xs [expr {$yt + 0.2}]
-        lappend reach($r,$net) $xs
+        lappend reach([expr {$r - 1}],$net) $xs
 
         set net $bottom($cap)
         set xs [expr {$x + ($strip_x1 + $strip_x2) / 2.0}]
@@ -128,8 +143,8 @@ for {set a 0} {$a < 4} {incr a} {
     }
 }
 
-# junction rows under the array
-array set jrow {T1P 0 SUMP 1 OUTP 2 S1P 3 XP 4 VCM 5 T1N 0 SUMN 1 OUTN 2 S1N 3 XN 4}
+# junction rows under the array, top plates above the shield, bottom plates below
+array set jrow {T1P 0 SUMP 1 SHIELD 2 OUTP 3 S1P 4 XP 5 VCM 6 T1N 0 SUMN 1 OUTN 3 S1N 4 XN 5}
 proc junction_y {net} { return [expr {-9.8 - $::jrow($net) * 0.8}] }
 
 # tracks in metal3, each from its spine to its farthest unit
@@ -154,10 +169,28 @@ foreach net [array names spine] {
     lappend feed($net) $xsp
 }
 
+# grounded tracks in every channel, on a shield spine at each side
+set yj [junction_y SHIELD]
+foreach xsp [list -$shield_x $shield_x] {
+    rect m4 [expr {$xsp - 0.2}] $yj [expr {$xsp + 0.2}] [expr {[track_y 4 GUARD] + 0.4}]
+    via via3 $xsp [expr {$yj + 0.2}]
+    for {set r 0} {$r < 5} {incr r} {
+        foreach net {SHIELD GUARD} {
+            via via3 $xsp [expr {[track_y $r $net] + 0.2}]
+        }
+    }
+}
+for {set r 0} {$r < 5} {incr r} {
+    foreach net {SHIELD GUARD} {
+        set yt [track_y $r $net]
+        rect m3 [expr {-$shield_x - 0.2}] $yt [expr {$shield_x + 0.2}] [expr {$yt + 0.4}]
+    }
+}
+
 # switches: NMOS row, control bus, PMOS row
-set yn -35.0
-set yp -20.5
-set yt -14.6
+set yn -35.8
+set yp -21.3
+set yt -15.4
 array set busline {PH1 0 PH1E 1 PH2E 2 RUNB 3 RUN 4 PH2EB 5 PH1EB 6 PH1B 7}
 proc bus_y {name} { return [expr {$::yn + 3.2 + $::busline($name) * 0.8}] }
 
@@ -209,8 +242,9 @@ foreach sw $switches {
 }
 
 # junction tracks in metal3
-set feed(XP) [concat $feed(XP) -81.0]
-set feed(XN) [concat $feed(XN) 81.0]
+set feed(XP) [concat $feed(XP) -82.0]
+set feed(XN) [concat $feed(XN) 82.0]
+set feed(SHIELD) {-84.0 84.0}
 foreach net [array names feed] {
     set yj [junction_y $net]
     rect m3 [expr {[tcl::mathfunc::min {*}$feed($net)] - 0.2}] $yj [expr {[tcl::mathfunc::max {*}$feed($net)] + 0.2}] [expr {$yj + 0.4}]
@@ -220,22 +254,30 @@ foreach net [array names feed] {
 foreach name [array names busline] {
     rect m2 -31.5 [bus_y $name] 31.5 [expr {[bus_y $name] + 0.4}]
 }
-rect m1 -84.5 [expr {$yn - 3.3}] 31.5 [expr {$yn - 2.48}]
+rect m1 -84.5 [expr {$yn - 3.3}] 84.5 [expr {$yn - 2.48}]
 rect m1 -31.5 [expr {$yp + 4.505}] 31.5 [expr {$yp + 5.3}]
 
-# dummy ring to VSS along the left edge
-set xv -84.0
+# dummy ring and shields to VSS along both edges
 set yv [expr {$yn - 2.89}]
-via via1 $xv $yv
-rect m2 [expr {$xv - 0.2}] $yv [expr {$xv + 0.2}] [expr {$yv + 0.8}]
-via via2 $xv [expr {$yv + 0.8}]
-rect m3 [expr {$xv - 0.2}] [expr {$yv + 0.8}] [expr {$xv + 0.2}] [expr {$yv + 1.6}]
-via via3 $xv [expr {$yv + 1.6}]
 set ytop [unit_y 5]
-rect m4 [expr {$xv - 0.2}] [expr {$yv + 1.6}] [expr {$xv + 0.2}] [expr {$ytop + 0.5}]
-rect m4 [expr {$xv - 0.2}] [expr {$ytop - 0.5}] [expr {[unit_x 0] + $top_x1 + 0.5}] [expr {$ytop + 0.5}]
+foreach {xv xd} [list -84.0 [expr {[unit_x 0] + $top_x1 + 0.5}] 84.0 [expr {[unit_x 7] + ($strip_x1 + $strip_x2) / 2.0}]] {
+    via via1 $xv $yv
+    rect m2 [expr {$xv - 0.2}] $yv [expr {$xv + 0.2}] [expr {$yv + 0.8}]
+    via via2 $xv [expr {$yv + 0.8}]
+    rect m3 [expr {$xv - 0.2}] [expr {$yv + 0.8}] [expr {$xv + 0.2}] [expr {$yv + 1.6}]
+    via via3 $xv [expr {$yv + 1.6}]
+    rect m4 [expr {$xv - 0.2}] [expr {$yv + 1.6}] [expr {$xv + 0.2}] [expr {$ytop + 0.5}]
+    rect m4 [expr {min($xv, $xd) - 0.2}] [expr {$ytop - 0.5}] [expr {max($xv, $xd) + 0.2}] [expr {$ytop + 0.5}]
+    via via3 $xv [expr {[junction_y SHIELD] + 0.2}]
+}
 
-# ports
+# inner nets and ports
+foreach net {T1P T1N} {
+    set yj [junction_y $net]
+    set xp [lindex $feed($net) end]
+    box values [grid [expr {$xp - 0.2}]] [grid $yj] [grid [expr {$xp + 0.2}]] [grid [expr {$yj + 0.4}]]
+    label $net c m3
+}
 set index 0
 foreach net {XP XN S1P S1N VCM SUMP SUMN OUTP OUTN} {
     set yj [junction_y $net]

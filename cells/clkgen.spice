@@ -204,13 +204,4 @@ XORP RUN RQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 p
 XOBN RUNB RQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOBP RUNB RQ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load (estimate): each phase line inside the block to its pin, 5 fF
-CW1 PH1 VSS 5f
-CW2 PH1B VSS 5f
-CW3 PH1E VSS 5f
-CW4 PH1EB VSS 5f
-CW5 PH2 VSS 5f
-CW6 PH2B VSS 5f
-CW7 PH2E VSS 5f
-CW8 PH2EB VSS 5f
 .ends clkgen

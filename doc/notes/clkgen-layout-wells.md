@@ -65,3 +65,7 @@ the next gate. XD3's output carries 7.6 fF of wiring beside about 5 fF of gate
 power-down the clock keeps toggling CLKN (36 fF of wiring) and the clock nodes
 of the two synchronising flip-flops (13 fF each), which raises ipd_ua by 0.33
 uA.
+
+clkgen_phase also ran once at ss_cold, where the upper limit of the gap
+matters. It gave nonoverlap_ns = 4.732 and early_ns = 4.566 extracted, against
+3.404 and 1.940 on the schematic, with run_cycles 32, 32, 32 in both.

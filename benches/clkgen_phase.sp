@@ -39,8 +39,8 @@ CRUN run 0 50f
 CRUNB runb 0 50f
 
 .control
-* wake counts, supply currents and the power-down state: 2 ns steps suffice
-tran 0.02n 46.5u 0 2n
+* wake counts, supply currents and the power-down state: 5 ns steps suffice
+tran 0.02n 46.5u 0 5n
 meas tran vddv avg v(vdd) from=10n to=100n
 let vh = vddv/2
 let vlo = 0.1*vddv

@@ -47,7 +47,7 @@ CRUNB runb 0 50f
 BRH runhi 0 V = u(v(run) - 0.5*v(vdd)) * u(v(vdd) - 0.6)
 
 .control
-tran 0.05n 48u 0 1n
+tran 0.05n 48u 0 5n
 meas tran vddv avg v(vdd) from=46u to=48u
 let vh = vddv/2
 let bad = 0

@@ -19,7 +19,8 @@ RINN inn_s inn 1k
 XDUT vdd vss inp inn vrefp vrefn clk pd bs run dsm
 CBS bs 0 1p
 
-.param tstop = {tpd + (32 + 32 + 128 + 6)*tclk}
+.param tstop = {tpd + (32 + 32 + 128 + 2)*tclk}
+.save v(bs) v(run) v(clk)
 .tran {tstep} {tstop}
 .control
 run

@@ -24,6 +24,7 @@ CBS bs 0 1p
 * RUN rises 32 cycles after PD falls; the counted cycles start 32 later.
 .param tcount = {tpd + 66*tclk}
 .param tstop = {tpd + (32 + 32 + 256 + 6)*tclk}
+.save v(bs) v(run) v(clk) i(VDD) i(VREFP) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .tran {tstep} {tstop}
 .csparam tcount = {tcount}
 .csparam tcend = {tcount + 256*tclk}

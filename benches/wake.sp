@@ -21,6 +21,7 @@ CBS bs 0 1p
 .param tstop = {tpd + 50*tclk}
 .csparam tpd = {tpd}
 .csparam tclk = {tclk}
+.save v(run) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vocm)
 .tran {tstep} {tstop}
 .control
 run

@@ -1,46 +1,60 @@
 # Run budget: what a modulator cycle and the whole sign-off cost
 
 **Failure.** The whole `make test` must fit CI's 120 minutes on a 2-core
-machine, which a later session may get. The plan asks for at most 0.7 s of CPU a
-modulator cycle alone and a clean-clone CI run pinned to two cores within
-100 minutes. The first landing spent 200-280 core-minutes, most of it in
-mod_dc's 15 runs of about 200 cycles, and it has grown since: the drawn ota1
-is simulated from its extracted netlist, where every finger is a device (184
-MOSFET instances against 59 lines in the schematic), clkgen_phase counts three
-wakes, and the noise, offset and int1 benches are new.
+machine. The plan asks for at most 0.7 s of CPU a modulator cycle alone and a
+clean-clone CI run pinned to two cores within 100 minutes. A 198-cycle mod_dc
+at tt (schematic, Gear, KLU, bypass) costs 553 s of CPU, 2.79 s a cycle.
 
-**Cause.** Device evaluation dominates. In a 48-cycle mod_dc at tt with
-`rusage all`, 211 of about 250 s went to loading the matrix (61,500 Newton
-iterations over 14,070 time points, 22 % of them rejected), and 35 s to
-factoring and solving it.
+**Cause.** Device evaluation at every time point. In that run ngspice took
+66,216 time points (334 a cycle) and 285,607 Newton iterations; loading the
+matrix took 367 s of the 553. Every MOSFET is evaluated at least once a time
+point (the predictor step is never bypassed), so a device costs nearly as much
+idle as switching. The clock generator holds 295 of the modulator's 536
+MOSFETs. Three runs of the same 198-cycle deck at tt, Gear, one thread, show
+where the time goes (scratch copies of the deck; the product is unchanged):
 
-**Attempts.** Each was run at tt with the same netlist twice, one run with the
-change and one without, side by side under the same load, so the ratios hold
-even where the machine was busy.
+| deck | CPU | a cycle |
+|---|---|---|
+| whole modulator | 553 s | 2.79 s |
+| clock generator's counter, power-on reset and PD synchroniser replaced by an ideal RUN source (phase generators kept) | 306 s | 1.54 s |
+| whole clock generator replaced by ideal phase sources | 160 s | 0.81 s |
+
+So the wake counter, the power-on reset and the synchroniser cost 1.25 s a
+cycle although the counter is idle after RUN, the two phase generators 0.74 s,
+and the rest of the modulator 0.81 s. The last figure is above the 0.7 s target
+by itself: with the integrators, comparator and dac on transistors and Gear's
+accuracy, the target is out of reach with solver settings, whatever the clock
+generator costs.
+
+**Attempts.** Each was run at tt on the same netlist, two or more at once, so
+the ratios hold where absolute times do not.
 
 | attempt | bench | effect | kept |
 |---|---|---|---|
 | KLU (`.option klu`) | mod_dc, 60 cycles | 6 min 24 s to 5 min 04 s of CPU, the same bitstream | yes, in interface.sp |
-| device bypass (`bypass=1`) with KLU | mod_dc, 45 cycles | matrix load 211 s to 146 s at equal iteration counts; 200-cycle mod_dc gives the same mean (0.50048 FS at dcin 0.5); int1_step settle_ns 66.908 against 66.885 ns | yes, in interface.sp |
+| device bypass (`bypass=1`) with KLU | mod_dc, 40 cycles | matrix load 130 s without it, 87 s with it, equal iteration counts | yes, in interface.sp |
 | trtol 10 | mod_dc, 45 cycles; int1_step | 13 % fewer time points, but settle_ns moved from 57.37 to 54.46 ns | no |
-| KLU and bypass in ota1_dc (reltol 1e-6) | ota1_dc | slower (over 8 min against 4 min 08 s) | no |
+| trapezoidal rule, xmu 0.45 | mod_dc, 40 cycles; coef; int1_step | 41 % fewer iterations, but coef_err_pct 0.393 % (Gear 0.113 %) and settle_ns 64.29 ns (Gear 57.37 ns): the rule rings on the switched nodes | no |
+| chgtol 1e-13 (10 times the default) | mod_dc, 40 cycles | 56 % fewer time points, but RUN rose 24 cycles after PD instead of 32: the loose charge control skips logic transitions of the wake counter | no |
+| vntol 1e-5, abstol 1e-10 | mod_dc, 40 cycles | iterations and matrix load within 1 % | no |
+| only the vectors that the deck reads (`.save`) | mod_dc, 40 cycles | 4 % less CPU, same results | yes, in the modulator decks |
 | ota1_dc at a 5 ns step cap and trtol 30 | ota1_dc | 52,600 to 30,600 time points, gain_min_db equal to 0.0001 dB (76.3056 dB) | yes |
-| clkgen_phase: wake counts at 2 ns steps, phase timing in a short 0.5 ns run | clkgen_phase | 7 min 46 s to 2 min 57 s, figures within 0.03 ns of the single fine run | yes |
+| clkgen_phase: wake counts at 5 ns steps, phase timing in a short 0.5 ns run | clkgen_phase | 232 s to 135 s at tt (2 ns steps before), run_cycles 32, 32, 32 and the same phase figures | yes |
+| clkgen_por at 5 ns steps | clkgen_por | 250 s to 99 s at tt (1 ns before), run_early 0, run_cycles_por 32, por_us 17.40 against 17.45 | yes |
+| drawn cells from the project's own extraction, parallel fingers merged (layout/extract.tcl) | ota1_dc | 89 s with Magic's netlist (184 MOSFETs in ota1), 32 s with the merged one (53), 21 s on the schematic; gains equal within 0.0002 dB | yes |
 
-**Result.** A 200-cycle mod_dc at tt with nothing else running (`signoff sim
-signoff/docsdm.toml mod_dc --corner tt --at dcin=0 -j 1`, extracted ota1 and
-int1_sc) took 856 s of CPU, 4.27 s a modulator cycle, six times the plan's
-0.7 s. A `.ci/run` on a clean clone, on 8 cores and not pinned, with the
-extracted ota1 in every docsdm bench, spent 35 minutes on pytest, the layouts,
-ota1_dc's 65 runs and int1_step. The first eight mod_dc runs then ran 25 minutes
-each without finishing, and the run was stopped after 62 minutes, since it was on
-course for more than CI's 120 minutes, and signoff/docsdm.toml went back to the
-schematic (signoff/pending, docsdm-layout-keys). At 4.27 s a cycle, mod_dc's 3,000 cycles alone need about
-210 core-minutes, so the run pinned to two cores would take well over CI's
-120 minutes, and it was not made. The next levers are the integration rule
-(the first cut's 1.26 s a cycle was measured with the trapezoidal rule, before
-Gear and the extracted core) and fewer device instances in the drawn input pair.
+**Result.** 2.79 s a modulator cycle alone at tt (schematic, before the
+`.save` lines), four times the plan's 0.7 s. The target is not reached, and the
+run-budget row stays in signoff/pending with these figures; coverage was not
+cut to save time: every row keeps its corners and samples.
 
-The target of 0.7 s a cycle is not reached, and the pinned two-core CI run was
-not made, so `run-budget` stays in signoff/pending with these figures. Note that
-coverage was not cut to save time: every row keeps its corners and samples.
+The largest lever left is the clock generator's logic, which the plan puts on
+transistors in every modulator deck: 1.98 s of the 2.79 s a cycle. Its counter
+and power-on reset are idle for the 166 cycles after RUN and still cost 1.25 s a
+cycle. Leaner flip-flops would save little (the counter's flip-flop is 24
+transistors with its reset; a static one needs about 20); gating the
+synchroniser's clock with RUN would take about 48 switching devices out of each
+cycle (an estimated 9 % of mod_dc). Moving the wake counter out of the
+transistor decks (for example into the digital block, RUN driven by a source in
+the analog decks) would take the modulator to about 1.5 s a cycle; that is a
+change of the plan's block split, not made here.

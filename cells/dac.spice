@@ -47,16 +47,4 @@ XT8 VREFP D2N ENN ENNB VDD VSS tg
 * Phase 1: D2P and D2N to VCM (Cd2's defined phase-1 level).
 XT9 VCM D2P PH1 PH1B VDD VSS tg
 XT10 VCM D2N PH1 PH1B VDD VSS tg
-*
-* wire load (estimate): plate routes to int1's capacitor array, 20 fF each
-CWS1P S1P VSS 20f
-CWS1N S1N VSS 20f
-* wire load (estimate): plate routes to int2's Cd2, 10 fF each
-CWD2P D2P VSS 10f
-CWD2N D2N VSS 10f
-* wire load (estimate): enable nets across the eight switches, 10 fF each
-CWENP ENP VSS 10f
-CWENPB ENPB VSS 10f
-CWENN ENN VSS 10f
-CWENNB ENNB VSS 10f
 .ends dac

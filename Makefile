@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS_DRAWN := ota1 int1_sc bias clkgen
+CELLS_DRAWN := ota1 int1_sc bias clkgen dac
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 OWN := $(CELLS_DRAWN:%=build/own/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -72,6 +72,7 @@ plots: layout
 	$(PYTHON_EXE) layout/png.py build/gds/int1_sc.gds int1_sc doc/int1_sc_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/bias.gds bias doc/bias_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/clkgen.gds clkgen doc/clkgen_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/dac.gds dac doc/dac_layout.png
 	$(SIGNOFF) sim signoff/int1.toml int1_step --corner tt --out build/signoff/int1.sim.int1_step
 	$(PYTHON) benches/plot_settle.py build/signoff/int1.sim.int1_step doc/int1_settle.png
 

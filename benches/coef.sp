@@ -15,11 +15,6 @@ XI1 xp xn s1p s1n vcm vocm y1p y1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run r
 XI2 y1p y1n d2p d2n vcm vocm y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run runb ib2 vdd vss int2
 XCMP y2p y2n ckc run q qb vdd vss cmp
 XDAC q qb ph1 ph1b ph2 ph2b vrefp vrefn vcm s1p s1n d2p d2n vdd vss dac
-* joining-net estimate: the dac's plate routes to int1's array and int2's Cd2
-CWS1P s1p vss 20f
-CWS1N s1n vss 20f
-CWD2P d2p vss 10f
-CWD2N d2n vss 10f
 * Q's load: the top level's bitstream buffer (estimate, one small inverter).
 CQ q vss 5f
 
@@ -31,6 +26,7 @@ RXN xn_s xn 1k
 
 * RUN about 32 cycles after tpd; 4 cycles skipped and 49 read after it.
 .param tstop = {tpd + (32 + 4 + 49 + 3)*tclk}
+.save v(y1p) v(y1n) v(y2p) v(y2n) v(ph1) v(xp) v(xn) v(q) v(run)
 .tran {tstep} {tstop}
 .control
 run

@@ -15,11 +15,6 @@ XCLK clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc run runb vdd vss clkgen
 XI1 xp xn s1p s1n vcm vocm y1p y1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run runb ib1 vdd vss int1
 XI2 y1p y1n d2p d2n vcm vocm y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run runb ib2 vdd vss int2
 XDAC d db ph1 ph1b ph2 ph2b vrefp vrefn vcm s1p s1n d2p d2n vdd vss dac
-* joining-net estimate: the dac's plate routes to int1's array and int2's Cd2
-CWS1P s1p vss 20f
-CWS1N s1n vss 20f
-CWD2P d2p vss 10f
-CWD2N d2n vss 10f
 * int2's output load: the comparator's input pair (estimate, a wire and two gates).
 CY2P y2p vss 20f
 CY2N y2n vss 20f
@@ -42,6 +37,7 @@ VDB db_s 0 PWL(0 0 {tk+100n} 0 {tk+101n} {vdd})
 RDB db_s db 100
 
 .param tstop = {tk + 2*tclk}
+.save v(y1p) v(y1n) v(ph1e) v(ph2e)
 .tran {tstep} {tstop}
 .control
 run

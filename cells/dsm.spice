@@ -18,9 +18,4 @@ CWY1N Y1N VSS 20f
 CWY2P Y2P VSS 10f
 CWY2N Y2N VSS 10f
 CWQ Q VSS 10f
-* joining-net estimate: the dac's plate routes to int1's array and int2's Cd2
-CWS1P S1P VSS 20f
-CWS1N S1N VSS 20f
-CWD2P D2P VSS 10f
-CWD2N D2N VSS 10f
 .ends dsm

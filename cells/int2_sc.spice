@@ -51,16 +51,4 @@ XCi2n_u4 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCi2n_u5 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCi2n_u6 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCi2n_u7 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* Wire loads (estimate): 10 fF on top-plate and summing nodes, 15 fF on
-* bottom-plate runs and outputs.
-CWT2P T2P VSS 10f
-CWT2N T2N VSS 10f
-CWSUMP SUMP VSS 10f
-CWSUMN SUMN VSS 10f
-CWS2P S2P VSS 15f
-CWS2N S2N VSS 15f
-CWD2P D2P VSS 15f
-CWD2N D2N VSS 15f
-CWOUTP OUTP VSS 15f
-CWOUTN OUTN VSS 15f
 .ends int2_sc

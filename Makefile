@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS_DRAWN := ota1 int1_sc bias clkgen dac
+CELLS_DRAWN := ota1 int1_sc bias clkgen dac ota2 int2_sc
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 OWN := $(CELLS_DRAWN:%=build/own/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -39,7 +39,8 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
-build/gds/ota1.gds: layout/ota.tcl
+build/gds/ota1.gds build/gds/ota2.gds: layout/ota.tcl
+build/gds/int2_sc.gds: layout/sc.tcl
 
 # own extraction of the drawn cells, parallel devices merged
 own: $(OWN)
@@ -73,6 +74,8 @@ plots: layout
 	$(PYTHON_EXE) layout/png.py build/gds/bias.gds bias doc/bias_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/clkgen.gds clkgen doc/clkgen_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/dac.gds dac doc/dac_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/ota2.gds ota2 doc/ota2_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/int2_sc.gds int2_sc doc/int2_sc_layout.png
 	$(SIGNOFF) sim signoff/int1.toml int1_step --corner tt --out build/signoff/int1.sim.int1_step
 	$(PYTHON) benches/plot_settle.py build/signoff/int1.sim.int1_step doc/int1_settle.png
 

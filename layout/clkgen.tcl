@@ -1,5 +1,7 @@
 # clkgen layout
 
+source layout/draw.tcl
+
 # rows of each cell, bottom to top: tap kind, then islands
 # An island is one device, a chain of devices that share diffusions, an
 # instance of a cell drawn above, or a capacitor.
@@ -33,55 +35,20 @@ set track_space 0.3
 set island_gap 0.8
 set channel_margin 0.5
 
-# generators and gate-contact heights of each device model
+# generators of each device model
 array set generator {
     sky130_fd_pr__nfet_01v8 nfet_01v8  sky130_fd_pr__pfet_01v8 pfet_01v8
 }
-array set gate_contact {nfet_01v8 0.275 pfet_01v8 0.32}
 
 # Remove the last build first, so that a failed run leaves no stale GDS behind.
 file delete build/gds/clkgen.gds
 
-# unit conversion to Magic's internal grid
-snap internal
-box values 0 0 1um 1um
-set grid [lindex [box values] 2]
-proc g {x} {return [expr {round($x * $::grid)}]}
-proc um {x} {return [expr {double($x) / $::grid}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    paint $layer
-}
-
-proc bbox_of {layer} {
-    box values -100000 -100000 100000 100000
-    select clear
-    select area $layer
-    set values [select bbox]
-    select clear
-    return [lmap v $values {um $v}]
-}
-
-proc fail {message} {
-    puts stderr "clkgen: $message"
-    exit 1
-}
+internal_grid
 
 # ports and elements of every subcircuit in the schematic
 proc read_schematic {path} {
-    set channel [open $path]
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $channel
     set stack {}
-    foreach line $lines {
+    foreach line [spice_lines $path] {
         set first [string tolower [lindex $line 0]]
         switch -glob -- $first {
             {} - {\**} {}
@@ -93,27 +60,18 @@ proc read_schematic {path} {
             }
             .ends {set stack [lrange $stack 0 end-1]}
             x* {
-                set nodes {}
-                set params {}
-                foreach token [lrange $line 1 end] {
-                    if {[string first = $token] < 0} {
-                        lappend nodes $token
-                    } else {
-                        lassign [split $token =] key value
-                        dict set params $key $value
-                    }
-                }
+                lassign [nodes_and_params [lrange $line 1 end]] nodes params
                 dict set ::elements([lindex $stack end]) [lindex $line 0] \
                     [dict create model [lindex $nodes end] nodes [lrange $nodes 0 end-1] params $params]
             }
-            default {fail "unexpected line in the schematic: $line"}
+            default {fail "clkgen: unexpected line in the schematic: $line"}
         }
     }
 }
 read_schematic cells/clkgen.spice
 
 proc element {cell name key} {
-    if {![dict exists $::elements($cell) $name]} {fail "$cell has no $name"}
+    if {![dict exists $::elements($cell) $name]} {fail "clkgen: $cell has no $name"}
     return [dict get $::elements($cell) $name $key]
 }
 
@@ -124,18 +82,13 @@ proc walk {cell chain} {
         set diffusions [list [lindex [element $cell [lindex $chain 0] nodes] $start]]
         foreach device $chain {
             lassign [element $cell $device nodes] drain gate source
-            set here [lindex $diffusions end]
-            if {$here eq $source} {
-                lappend diffusions $drain
-            } elseif {$here eq $drain} {
-                lappend diffusions $source
-            } else {
-                break
-            }
+            set next [across [lindex $diffusions end] $drain $source]
+            if {$next eq ""} break
+            lappend diffusions $next
         }
         if {[llength $diffusions] == [llength $chain] + 1} {return $diffusions}
     }
-    fail "chain [join $chain] shares no diffusion between neighbours"
+    fail "clkgen: chain [join $chain] shares no diffusion between neighbours"
 }
 
 # device cells from the generators, one for each size
@@ -143,15 +96,7 @@ set cell_count 0
 proc device_cell {generator w l nf} {
     set key [list $generator $w $l $nf]
     if {![info exists ::device_cells($key)]} {
-        incr ::cell_count
-        set name "clkgen_dev$::cell_count"
-        load $name -silent
-        box values 0 0 0 0
-        set parameters [dict create w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]
-        set generate sky130::sky130_fd_pr__$generator
-        ${generate}_draw [dict merge [${generate}_defaults] $parameters]
-        set diff_layer [expr {[string index $generator 0] eq "n" ? "ndiff" : "pdiff"}]
-        set ::device_cells($key) [list $name [bbox_of $diff_layer]]
+        set ::device_cells($key) [mos_cell clkgen $generator $w $l $nf]
     }
     return $::device_cells($key)
 }
@@ -164,61 +109,13 @@ proc mos_island {cell chain} {
     set generator $::generator([element $cell [lindex $chain 0] model])
     # Keep gates under 0.26 um to one device an island: the generator puts
     # every other poly contact at the bottom there, where the tracks run.
-    if {[llength $chain] > 1 && $l < 0.26} {fail "chain [join $chain] with l = $l"}
+    if {[llength $chain] > 1 && $l < 0.26} {fail "clkgen: chain [join $chain] with l = $l"}
     foreach device $chain {
-        if {[element $cell $device params] ne $params} {fail "chain [join $chain] of unequal sizes"}
+        if {[element $cell $device params] ne $params} {fail "clkgen: chain [join $chain] of unequal sizes"}
     }
-    set nf [llength $chain]
-    lassign [device_cell $generator $w $l $nf] name diffusion
-    lassign $diffusion dx1 dy1 dx2 dy2
-    set pitch [expr {$l + 0.29}]
-    set terms {}
-    set shapes {}
-    set k 0
-    foreach net [walk $cell $chain] {
-        lappend terms [list $net [expr {$dx1 + 0.145 + $k * $pitch}] $dy1 down m1 0.23]
-        incr k
-    }
-
-    # Join the gate pads of the devices that share a gate.
-    set pad_y [expr {$dy2 + $::gate_contact($generator)}]
-    set pad_half [expr {max($l - 0.04, 0.29) / 2.0}]
-    set run_start 0
-    for {set f 0} {$f < $nf} {incr f} {
-        set gate [lindex [element $cell [lindex $chain $f] nodes] 1]
-        set next [expr {$f + 1 < $nf ? [lindex [element $cell [lindex $chain $f+1] nodes] 1] : ""}]
-        if {$next eq $gate} continue
-        set x1 [expr {$dx1 + 0.145 + ($run_start + 0.5) * $pitch}]
-        set x2 [expr {$dx1 + 0.145 + ($f + 0.5) * $pitch}]
-        lappend shapes [list m1 [expr {$x1 - $pad_half}] [expr {$pad_y - 0.115}] \
-                            [expr {$x2 + $pad_half}] [expr {$pad_y + 0.115}]]
-        lappend terms [list $gate $x1 $pad_y up m1 0.26]
-        set run_start [expr {$f + 1}]
-    }
-    return [list $name $terms $shapes]
-}
-
-proc cap_island {cell device} {
-    lassign [element $cell $device nodes] top bottom
-    set params [element $cell $device params]
-    incr ::cell_count
-    set name "clkgen_dev$::cell_count"
-    load $name -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [dict create w [dict get $params w] l [dict get $params l]]]
-    lassign [bbox_of m3] mx1 my1 mx2 my2
-    lassign [bbox_of mimcc] cx1 cy1 cx2 cy2
-    set xt [expr {($cx1 + $cx2) / 2.0}]
-    set via_y [expr {$my1 - 1.8}]
-    # Bring the top plate down on metal4 past the bottom plate, then to metal3.
-    set shapes [list \
-        [list m4 [expr {$xt - 0.3}] [expr {$cy1 + 0.5}] [expr {$xt + 0.3}] [expr {$via_y - 0.2}]] \
-        [list m3 [expr {$xt - 0.2}] [expr {$via_y - 0.2}] [expr {$xt + 0.2}] [expr {$via_y + 0.2}]] \
-        [list via3 [expr {$xt - 0.16}] [expr {$via_y - 0.16}] [expr {$xt + 0.16}] [expr {$via_y + 0.16}]]]
-    set terms [list [list $top $xt [expr {$via_y - 0.2}] down m3 0.4] \
-                    [list $bottom [expr {$mx2 - 0.5}] $my1 down m3 0.4]]
-    return [list $name $terms $shapes]
+    lassign [device_cell $generator $w $l [llength $chain]] name diffusion
+    set gates [lmap device $chain {lindex [element $cell $device nodes] 1}]
+    return [list $name {*}[mos_terms $generator $l $diffusion [walk $cell $chain] $gates]]
 }
 
 # an instance of a cell drawn above: its ports at its bottom edge, on the instance's nets
@@ -238,36 +135,13 @@ proc island {cell group} {
     if {[info exists ::generator($model)]} {
         return [mos_island $cell $group]
     } elseif {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
-        return [cap_island $cell $group]
+        lassign [element $cell $group nodes] top bottom
+        set params [element $cell $group params]
+        return [cap_island clkgen $top $bottom [dict get $params w] [dict get $params l] right]
     } elseif {[info exists ::port_ends($model)]} {
         return [instance_island $cell $group]
     }
-    fail "$group: no layout for $model"
-}
-
-# stack from a spine's metal3 down to a layer at one point
-proc via_stack {x y to} {
-    if {$to in {li m1}} {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    }
-    if {$to eq "li"} {
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    }
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# label a net on the metal under the box; in the top cell, as a port where it is one
-proc mark {cell name layer} {
-    label $name c $layer
-    set index [lsearch -exact $::ports($cell) $name]
-    if {$cell eq "clkgen" && $index >= 0} {
-        select clear
-        select area label
-        port make [expr {$index + 1}]
-        select clear
-    }
+    fail "clkgen: $group: no layout for $model"
 }
 
 # track extents of the nets in a channel, and the first free track of each
@@ -308,8 +182,12 @@ proc pack {terms spine_x} {
 # above meets them; left of the rows in the top cell, whose instances bring
 # their ports down on metal3 through the same channels.
 proc build {cell rows} {
+    global spine_low spine_high labelled
     set ports $::ports($cell)
     set top_cell [expr {$cell eq "clkgen"}]
+
+    # ports made in the top cell only
+    set pin_ports [expr {$top_cell ? $ports : {}}]
 
     # islands
     set row_islands {}
@@ -324,7 +202,7 @@ proc build {cell rows} {
     }
     foreach device [dict keys $::elements($cell)] {
         set count [llength [lsearch -all -exact $placed_devices $device]]
-        if {$count != 1} {fail "$cell: $device placed $count times"}
+        if {$count != 1} {fail "clkgen: $cell: $device placed $count times"}
     }
 
     # nets with one terminal, which need no track
@@ -348,14 +226,7 @@ proc build {cell rows} {
         set up {}
         foreach island $islands {
             lassign $island name terms shapes instance
-            load $name -silent
-            select top cell
-            lassign [lmap v [box values] {um $v}] bx1 by1 bx2 by2
-            foreach shape $shapes {
-                lassign $shape layer x1 y1 x2 y2
-                lassign [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
-                             [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]] bx1 by1 bx2 by2
-            }
+            lassign [island_box $name $shapes] bx1 by1 bx2 by2
             set ox [expr {$x - $bx1}]
             lappend placed [list $name $ox $by1 $by2 $shapes $instance]
             foreach term $terms {
@@ -463,8 +334,7 @@ proc build {cell rows} {
         foreach island $placed {
             lassign $island name ox by1 by2 shapes instance
             set oy [expr {$base - $by1}]
-            box values 0 0 0 0
-            getcell $name child 0 0 parent [g $ox] [g $oy]
+            place_island $name $shapes $ox $oy
 
             # Name an instance as in the schematic, so that its inner nets keep their names.
             if {$instance ne ""} {identify $instance}
@@ -478,10 +348,6 @@ proc build {cell rows} {
             }
             set last_name $name
             set last_ox $ox
-            foreach shape $shapes {
-                lassign $shape layer x1 y1 x2 y2
-                rect $layer [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
-            }
             set top [expr {max($top, $oy + $by2)}]
         }
         lappend routes [list [expr {$base - $::channel_margin - 0.15}] -1 [lindex $below 1] $base $down]
@@ -506,52 +372,21 @@ proc build {cell rows} {
             lassign $track index x1 x2
             set ty [expr {$first + $direction * $index * $::track_pitch}]
             foreach term $terms {
-                lassign $term tname tx height layer width
-                if {$tname ne $name} continue
-                set tyy [expr {$base + $height}]
-                set half [expr {$width / 2.0}]
-                set end [expr {$ty + $direction * 0.2}]
-                rect $layer [expr {$tx - $half}] [expr {min($tyy, $end)}] [expr {$tx + $half}] [expr {max($tyy, $end)}]
-                if {$layer eq "m1"} {
-                    rect m1 [expr {$tx - 0.13}] [expr {$ty - 0.16}] [expr {$tx + 0.13}] [expr {$ty + 0.16}]
-                    rect via1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
-                } else {
-                    rect via2 [expr {$tx - 0.14}] [expr {$ty - 0.14}] [expr {$tx + 0.14}] [expr {$ty + 0.14}]
-                }
+                lassign $term term_name tx height layer width
+                if {$term_name ne $name} continue
+                stub $tx [expr {$base + $height}] $ty $direction $layer $width
             }
-            if {[dict exists $spine_x $name]} {
-                via_stack [dict get $spine_x $name] $ty m2
-                dict set spine_low $name [expr {min([dict get $spine_low $name], $ty)}]
-                dict set spine_high $name [expr {max([dict get $spine_high $name], $ty)}]
-            } elseif {$name ni $labelled} {
-                lappend labelled $name
-                box values [g $x1] [g [expr {$ty - 0.15}]] [g $x2] [g [expr {$ty + 0.15}]]
-                mark $cell $name m2
-            }
-            rect m2 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
+            track $name $x1 $x2 $ty $spine_x $pin_ports
         }
     }
 
     # tap strips, on local interconnect to the supplies
     foreach tap $taps {
-        lassign $tap kind ty
-        set supply [expr {$kind eq "p" ? "VSS" : "VDD"}]
-        set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
-        set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-        rect $diffusion $rows_x $ty $rows_right [expr {$ty + 0.5}]
-        rect $contact [expr {$rows_x + 0.2}] [expr {$ty + 0.165}] [expr {$rows_right - 0.2}] [expr {$ty + 0.335}]
-        set sx [dict get $spine_x $supply]
-        rect li [expr {min($sx - 0.2, $rows_x + 0.1)}] [expr {$ty + 0.1}] [expr {$rows_right - 0.1}] [expr {$ty + 0.4}]
-        via_stack $sx [expr {$ty + 0.25}] li
-        dict set spine_low $supply [expr {min([dict get $spine_low $supply], $ty + 0.25)}]
-        dict set spine_high $supply [expr {max([dict get $spine_high $supply], $ty + 0.25)}]
+        tap_strip {*}$tap $rows_x $rows_right $spine_x
     }
     set ::wells($cell) {}
-    foreach well $wells {
-        lassign $well low high
-        set well [list [expr {$rows_x - 0.6}] [expr {$low - 0.4}] [expr {$rows_right + 0.2}] [expr {$high + 0.4}]]
-        rect nwell {*}$well
-        lappend ::wells($cell) $well
+    foreach rows $wells {
+        lappend ::wells($cell) [well $rows_x $rows_right {*}$rows]
     }
 
     # vertical nets, with labels; below the top cell the ports reach down to
@@ -567,24 +402,12 @@ proc build {cell rows} {
             set y1 $bottom
             lappend ::port_ends($cell) $name $sx $bottom
         }
-        rect m3 [expr {$sx - 0.2}] $y1 [expr {$sx + 0.2}] $y2
-        box values [g [expr {$sx - 0.2}]] [g $y1] [g [expr {$sx + 0.2}]] [g $y2]
-        mark $cell $name m3
-        lappend labelled $name
+        spine $name $sx $y1 $y2 $pin_ports
     }
 
     # every port and probe labelled
-    foreach name $ports {
-        if {$name ni $labelled} {fail "$cell: port $name has no metal"}
-    }
-    if {$top_cell} {
-        foreach name $::probes {
-            if {$name ni $labelled} {fail "$cell: $name has no label"}
-        }
-    }
-    select top cell
-    lassign [lmap v [box values] {um $v}] x1 y1 x2 y2
-    puts "$cell: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
+    check_labels $cell $ports [expr {$top_cell ? $::probes : {}}]
+    report_size $cell
 }
 
 # cells, leaves first
@@ -594,6 +417,5 @@ dict for {cell rows} $layouts {
 
 # write the GDS
 load clkgen -silent
-file mkdir build/gds
-gds write build/gds/clkgen.gds
+write_gds clkgen
 quit -noprompt

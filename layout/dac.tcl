@@ -1,69 +1,21 @@
 # dac layout
 
+source layout/draw.tcl
 drc off
 
 # Remove the last build first, so that a failed run leaves no stale GDS behind.
 file delete build/gds/dac.gds
 
-# drawing helpers (um)
-proc grid {v} {
-    return [format %.3fum [expr {round($v * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-array set cut {via1 0.26 via2 0.28}
-array set lower {via1 m1 via2 m2}
-array set upper {via1 m2 via2 m3}
-
-# Paint the metals before the cut, so that the contact stays whole.
-proc via {type x y} {
-    set h [expr {$::cut($type) / 2.0}]
-    set g [expr {$h + 0.06}]
-    rect $::lower($type) [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
-    rect $::upper($type) [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x] [grid $y]
-}
-
 set ports {D DB PH1 PH1B PH2 PH2B VREFP VREFN VCM S1P S1N D2P D2N VDD VSS}
-
-# label a net on metal, as a port where it is one
-proc pin {name layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    set index [lsearch $::ports $name]
-    if {$index >= 0} {port make [expr {$index + 1}]}
-    lappend ::labelled $name
-}
-
-proc bbox_of {layer} {
-    box values -100000 -100000 100000 100000
-    select clear
-    select area $layer
-    set values [select bbox]
-    select clear
-    return [lmap v $values {expr {$v / 200.0}}]
-}
 
 # device cells from the kit's generators, with their guard rings; keep each
 # cell's ring (li) and diffusion extents
-snap internal
+internal_grid
 array set generator {n nfet_01v8 nlvt nfet_01v8_lvt p pfet_01v8 plvt pfet_01v8_lvt}
 proc device_cell {kind w l} {
     set name "dac_${kind}_[string map {. p} $w]_[string map {. p} $l]"
     if {[info exists ::ring($name)]} {return $name}
-    load $name -silent
-    set generate sky130::sky130_fd_pr__$::generator($kind)
-    set contacts [expr {[string index $kind 0] eq "n" ? {topc 1 botc 0} : {topc 0 botc 1}}]
-    ${generate}_draw [dict merge [${generate}_defaults] [dict create w $w l $l nf 1] $contacts]
+    ringed_fet $name $::generator($kind) $w $l
     set ::ring($name) [bbox_of li]
     set ::diffusion($name) [bbox_of [expr {[string index $kind 0] eq "n" ? "ndiff" : "pdiff"}]]
     return $name
@@ -186,10 +138,7 @@ foreach column $placed {
                 continue
             }
             set xl [expr {$x + $side * $pitch / 2.0}]
-            # Cover the via with metal1 past both ends: the strip is narrower than the via.
-            rect m1 [expr {$xs - 0.13}] [expr {$ym - 0.19}] [expr {$xs + 0.13}] [expr {$ym + 0.19}]
-            rect via1 [expr {$xs - 0.13}] [expr {$ym - 0.13}] [expr {$xs + 0.13}] [expr {$ym + 0.13}]
-            rect m2 [expr {min($xs, $xl) - 0.13}] [expr {$ym - 0.16}] [expr {max($xs, $xl) + 0.13}] [expr {$ym + 0.16}]
+            strip_to_line $xs $ym $xl
             dict lappend lines [list [format %.3f $xl] $net] $ym
         }
 
@@ -234,8 +183,7 @@ foreach a $segments {
         lassign $a xa a1 a2 na
         lassign $b xb b1 b2 nb
         if {$na ne $nb && $xa == $xb && $a1 < $b2 + 0.7 && $b1 < $a2 + 0.7} {
-            puts stderr "dac: lines of $na and $nb meet at x = $xa"
-            exit 1
+            fail "dac: lines of $na and $nb meet at x = $xa"
         }
     }
 }
@@ -246,7 +194,7 @@ set labelled {}
 foreach name $bus_order {
     set y [bus_y $name]
     rect m2 $x_left [expr {$y - 0.2}] $x_right [expr {$y + 0.2}]
-    pin $name m2 $x_left [expr {$y - 0.2}] [expr {$x_left + 0.4}] [expr {$y + 0.2}]
+    pin $name m2 $x_left [expr {$y - 0.2}] [expr {$x_left + 0.4}] [expr {$y + 0.2}] $ports
 }
 
 # pin tracks, each from its first line to its last
@@ -255,31 +203,23 @@ dict for {net xs} $track_x {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
     rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    pin $net m2 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.4}] [expr {$y + 0.2}]
+    pin $net m2 $x1 [expr {$y - 0.2}] [expr {$x1 + 0.4}] [expr {$y + 0.2}] $ports
 }
 
 # rails, n-well over the PMOS row
 set rail_x1 [expr {$x_left + 0.3}]
 set rail_x2 [expr {$x_right - 0.3}]
 rect m1 $rail_x1 -0.585 $rail_x2 0.235
-pin VSS m1 $rail_x1 -0.585 [expr {$rail_x1 + 0.4}] 0.235
+pin VSS m1 $rail_x1 -0.585 [expr {$rail_x1 + 0.4}] 0.235 $ports
 rect m1 $rail_x1 [expr {$p_top - 0.235}] $rail_x2 [expr {$p_top + 0.585}]
-pin VDD m1 $rail_x1 [expr {$p_top - 0.235}] [expr {$rail_x1 + 0.4}] [expr {$p_top + 0.585}]
+pin VDD m1 $rail_x1 [expr {$p_top - 0.235}] [expr {$rail_x1 + 0.4}] [expr {$p_top + 0.585}] $ports
 rect nwell [expr {[lindex $placed 0 0] - 1.155}] [expr {$p_bottom - 0.18}] \
     [expr {[lindex $placed end 0] + 1.155}] [expr {$p_top + 0.18}]
 
 # every port labelled
-foreach name $ports {
-    if {$name ni $labelled} {
-        puts stderr "dac: port $name has no metal"
-        exit 1
-    }
-}
+check_labels dac $ports {}
 
 # write
-units internal
-select top cell
-puts [format "dac: cell %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
-file mkdir build/gds
-gds write build/gds/dac.gds
+report_size dac
+write_gds dac
 quit -noprompt

@@ -1,5 +1,7 @@
 # own extraction of a drawn cell
 
+source layout/draw.tcl
+
 crashbackups stop
 drc off
 set cell $env(CELL)
@@ -31,21 +33,6 @@ ext2spice cthresh 0
 ext2spice -o raw.spice
 cd $root
 
-# read a SPICE file as logical lines, continuations joined
-proc spice_lines {path} {
-    set channel [open $path]
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $channel
-    return $lines
-}
-
 # port order of the schematic
 set ports {}
 foreach line [spice_lines cells/$cell.spice] {
@@ -54,8 +41,7 @@ foreach line [spice_lines cells/$cell.spice] {
     }
 }
 if {$ports eq ""} {
-    puts stderr "extract: no .subckt $cell in cells/$cell.spice"
-    exit 1
+    fail "extract: no .subckt $cell in cells/$cell.spice"
 }
 
 # split the raw netlist into ports, devices and capacitors
@@ -72,20 +58,17 @@ foreach line [spice_lines build/own/$cell/raw.spice] {
             if {[lindex $line 3] ne "0"} {lappend caps [lrange $line 1 3]}
         }
         default {
-            puts stderr "extract: unexpected line in the raw netlist: $line"
-            exit 1
+            fail "extract: unexpected line in the raw netlist: $line"
         }
     }
 }
 foreach port $ports {
     if {$port ni $raw_ports} {
-        puts stderr "extract: port $port of the schematic is not a port of the layout"
-        exit 1
+        fail "extract: port $port of the schematic is not a port of the layout"
     }
 }
 if {[llength $ports] != [llength $raw_ports]} {
-    puts stderr "extract: the layout has ports $raw_ports, the schematic $ports"
-    exit 1
+    fail "extract: the layout has ports $raw_ports, the schematic $ports"
 }
 
 # Merge parallel transistors into one line with m and mult, keeping each
@@ -95,16 +78,7 @@ set order {}
 set dummies 0
 set merged {}
 foreach line $devices {
-    set nodes {}
-    set params {}
-    foreach token [lrange $line 1 end] {
-        if {[string first = $token] < 0} {
-            lappend nodes $token
-        } else {
-            lassign [split $token =] key value
-            dict set params $key $value
-        }
-    }
+    lassign [nodes_and_params [lrange $line 1 end]] nodes params
     set model [lindex $nodes end]
     set nodes [lrange $nodes 0 end-1]
     if {[llength [lsort -unique $nodes]] == 1} {

@@ -1,50 +1,15 @@
 # int1_sc layout
 
+source layout/sc.tcl
 drc off
+internal_grid
 
-# drawing helpers (um)
-proc grid {v} {
-    return [format %.3fum [expr {round($v * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-array set cut {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
-array set lower {mcon li via1 m1 via2 m2 via3 m3}
-array set upper {mcon m1 via1 m2 via2 m3 via3 m4}
-
-# Paint the metals before the cut, so that the contact stays whole.
-proc via {type x y} {
-    set h [expr {$::cut($type) / 2.0}]
-    set g [expr {$h + 0.06}]
-    if {$type ne "mcon"} {
-        rect $::lower($type) [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
-    }
-    rect $::upper($type) [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x] [grid $y]
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make $index
-}
+set ports {XP XN S1P S1N VCM SUMP SUMN OUTP OUTN PH1 PH1B PH1E PH1EB PH2E PH2EB RUN RUNB VDD VSS}
 
 # device cells from the kit's generators
 load int1_sc_mim -silent
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 15.66 l 15.66}]
-load int1_sc_nfet -silent
-sky130::sky130_fd_pr__nfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] {w 4 l 0.15 nf 1 topc 1 botc 0}]
-load int1_sc_pfet -silent
-sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] {w 8 l 0.35 nf 1 topc 0 botc 1}]
+draw_device cap_mim_m3_1 {w 15.66 l 15.66}
+tg_cells int1_sc
 
 load int1_sc -silent
 
@@ -208,37 +173,16 @@ set switches {
 foreach sw $switches {
     lassign $sw x net_a net_b en enb
     set s [expr {$x < 0 ? 1 : -1}]
-    place int1_sc_nfet $x $yn
-    place int1_sc_pfet $x $yp
+    set lines [tg_switch int1_sc $x $s $en $enb $yn $yp $yt]
 
-    # source and drain to metal3 lines beside the devices
-    foreach {side net dyn dyp} [list -1 $net_a -1.0 -1.5 1 $net_b 0.8 1.5] {
-        set xl [expr {$x + $side * $s * 1.0}]
-        foreach {xstrip ydev} [list [expr {$x + $side * $s * 0.22}] [expr {$yn + $dyn}] [expr {$x + $side * $s * 0.32}] [expr {$yp + $dyp}]] {
-            rect m1 [expr {$xstrip - 0.13}] [expr {$ydev - 0.19}] [expr {$xstrip + 0.13}] [expr {$ydev + 0.19}]
-            rect via1 [expr {$xstrip - 0.13}] [expr {$ydev - 0.13}] [expr {$xstrip + 0.13}] [expr {$ydev + 0.13}]
-            rect m2 [expr {min($xstrip, $xl) - 0.13}] [expr {$ydev - 0.16}] [expr {max($xstrip, $xl) + 0.13}] [expr {$ydev + 0.16}]
-            via via2 $xl $ydev
-        }
-        rect m3 [expr {$xl - 0.2}] [expr {$yn + $dyn - 0.2}] [expr {$xl + 0.2}] [expr {$yt + 0.2}]
+    # lines up to the junction rows in metal4
+    foreach net [list $net_a $net_b] xl $lines {
         via via3 $xl $yt
         set yj [junction_y $net]
         rect m4 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xl + 0.2}] [expr {$yj + 0.4}]
         via via3 $xl [expr {$yj + 0.2}]
         lappend feed($net) $xl
     }
-
-    # gates to the control bus
-    set yb [expr {[bus_y $en] + 0.2}]
-    rect m1 [expr {$x - 0.145}] [expr {$yn + 2.005}] [expr {$x + 0.145}] [expr {$yb + 0.3}]
-    via via1 $x $yb
-    set yb [expr {[bus_y $enb] + 0.2}]
-    rect m1 [expr {$x - 0.145}] [expr {$yb - 0.3}] [expr {$x + 0.145}] [expr {$yp - 4.025}]
-    via via1 $x $yb
-
-    # body ties on the guard rings
-    rect mcon [expr {$x - 0.5}] [expr {$yn - 2.715}] [expr {$x + 0.5}] [expr {$yn - 2.545}]
-    rect mcon [expr {$x - 0.5}] [expr {$yp + 4.57}] [expr {$x + 0.5}] [expr {$yp + 4.74}]
 }
 
 # junction tracks in metal3
@@ -272,49 +216,24 @@ foreach {xv xd} [list -84.0 [expr {[unit_x 0] + $top_x1 + 0.5}] 84.0 [expr {[uni
 }
 
 # inner nets and ports
-foreach net {T1P T1N} {
-    set yj [junction_y $net]
-    set xp [lindex $feed($net) end]
-    box values [grid [expr {$xp - 0.2}]] [grid $yj] [grid [expr {$xp + 0.2}]] [grid [expr {$yj + 0.4}]]
-    label $net c m3
-}
-set index 0
-foreach net {XP XN S1P S1N VCM SUMP SUMN OUTP OUTN} {
+foreach net {T1P T1N XP XN S1P S1N VCM SUMP SUMN OUTP OUTN} {
     set yj [junction_y $net]
     set xp [expr {$net eq "VCM" ? 0.0 : [lindex $feed($net) end]}]
-    pin $net [incr index] m3 [expr {$xp - 0.2}] $yj [expr {$xp + 0.2}] [expr {$yj + 0.4}]
+    pin $net m3 [expr {$xp - 0.2}] $yj [expr {$xp + 0.2}] [expr {$yj + 0.4}] $ports
 }
 foreach name {PH1 PH1B PH1E PH1EB PH2E PH2EB RUN RUNB} {
-    pin $name [incr index] m2 -31.5 [bus_y $name] -31.1 [expr {[bus_y $name] + 0.4}]
+    pin $name m2 -31.5 [bus_y $name] -31.1 [expr {[bus_y $name] + 0.4}] $ports
 }
-pin VDD [incr index] m1 -31.5 [expr {$yp + 4.505}] -31.1 [expr {$yp + 5.3}]
-pin VSS [incr index] m1 -84.5 [expr {$yn - 3.3}] -84.1 [expr {$yn - 2.48}]
+pin VDD m1 -31.5 [expr {$yp + 4.505}] -31.1 [expr {$yp + 5.3}] $ports
+pin VSS m1 -84.5 [expr {$yn - 3.3}] -84.1 [expr {$yn - 2.48}] $ports
 
 # centroid offsets from the array centre
 set xc [expr {[unit_x 0] + $capm_dx + 3.5 * $px}]
 set yc [expr {[unit_y 0] + 2.5 * $py}]
-foreach cap {Cs1p Cs1n Ci1p Ci1n} {
-    set sx 0.0
-    set sy 0.0
-    set members [dict get $centroid $cap]
-    foreach u $members {
-        set sx [expr {$sx + [lindex $u 0]}]
-        set sy [expr {$sy + [lindex $u 1]}]
-    }
-    set dx [expr {$sx / [llength $members] - $xc}]
-    set dy [expr {$sy / [llength $members] - $yc}]
-    puts [format "centroid %s: %d units, offset dx = %.3f um, dy = %.3f um (grid %.1f x %.1f um)" $cap [llength $members] $dx $dy $px $py]
-    if {abs($dx) > $px || abs($dy) > $py} {
-        puts stderr "int1_sc: centroid of $cap is more than one grid step from the array centre"
-        exit 1
-    }
-}
+centroids int1_sc $centroid {Cs1p Cs1n Ci1p Ci1n} $xc $yc $px $py
 puts [format "array %.2f x %.2f um" [expr {7 * $px + 2 * $m3_x}] [expr {5 * $py + 2 * $m3_y}]]
 
 # write
-units internal
-select top cell
-puts [format "cell %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
-file mkdir build/gds
-gds write build/gds/int1_sc.gds
+report_size int1_sc
+write_gds int1_sc
 quit -noprompt

@@ -2,10 +2,13 @@
 
 source layout/sc.tcl
 drc off
+internal_grid
+
+set ports {Y1P Y1N D2P D2N VCM VOCM SUMP SUMN OUTP OUTN PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB RUN RUNB VDD VSS}
 
 # device cells from the kit's generators
 load int2_sc_mim -silent
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 6.92 l 6.92}]
+draw_device cap_mim_m3_1 {w 6.92 l 6.92}
 tg_cells int2_sc
 
 load int2_sc -silent
@@ -274,56 +277,37 @@ foreach side {VSS_L VSS_R} {
 }
 
 # ports, in the schematic's order, and the labelled inner nets
-set index 0
 foreach net {Y1P Y1N} {
     set xl [lindex [split [lindex [array names line $net,*] 0] ,] 1]
-    pin $net [incr index] m3 [expr {$xl - 0.2}] [expr {$yt - 0.6}] [expr {$xl + 0.2}] [expr {$yt + 0.2}]
+    pin $net m3 [expr {$xl - 0.2}] [expr {$yt - 0.6}] [expr {$xl + 0.2}] [expr {$yt + 0.2}] $ports
 }
 foreach net {D2P D2N} {
     set xsp $spine($net)
-    pin $net [incr index] m4 [expr {$xsp - 0.2}] $spine_bottom [expr {$xsp + 0.2}] [expr {$spine_bottom + 0.4}]
+    pin $net m4 [expr {$xsp - 0.2}] $spine_bottom [expr {$xsp + 0.2}] [expr {$spine_bottom + 0.4}] $ports
 }
 foreach net {VCM VOCM SUMP SUMN OUTP OUTN} {
     set yj [junction_y $net]
     set xs $feed($net)
     set xp [expr {$net in {VCM VOCM} ? 0.0 : ([string index $net end] eq "P" ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs])}]
-    pin $net [incr index] m3 [expr {$xp - 0.2}] [expr {$yj - 0.2}] [expr {$xp + 0.2}] [expr {$yj + 0.2}]
+    pin $net m3 [expr {$xp - 0.2}] [expr {$yj - 0.2}] [expr {$xp + 0.2}] [expr {$yj + 0.2}] $ports
 }
 foreach name {PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB RUN RUNB} {
-    pin $name [incr index] m2 $bus_x1 [bus_y $name] [expr {$bus_x1 + 0.4}] [expr {[bus_y $name] + 0.4}]
+    pin $name m2 $bus_x1 [bus_y $name] [expr {$bus_x1 + 0.4}] [expr {[bus_y $name] + 0.4}] $ports
 }
-pin VDD [incr index] m1 $bus_x1 [expr {$yp + 4.505}] [expr {$bus_x1 + 0.4}] [expr {$yp + 5.3}]
-pin VSS [incr index] m1 $rail_x1 [expr {$yn - 3.3}] [expr {$rail_x1 + 0.4}] [expr {$yn - 2.48}]
+pin VDD m1 $bus_x1 [expr {$yp + 4.505}] [expr {$bus_x1 + 0.4}] [expr {$yp + 5.3}] $ports
+pin VSS m1 $rail_x1 [expr {$yn - 3.3}] [expr {$rail_x1 + 0.4}] [expr {$yn - 2.48}] $ports
 foreach net {T2P T2N S2P S2N} {
     set yj [junction_y $net]
     set xp [lindex $feed($net) end]
-    mark $net m3 [expr {$xp - 0.2}] [expr {$yj - 0.2}] [expr {$xp + 0.2}] [expr {$yj + 0.2}]
+    pin $net m3 [expr {$xp - 0.2}] [expr {$yj - 0.2}] [expr {$xp + 0.2}] [expr {$yj + 0.2}] $ports
 }
 
 # centroid offsets from the array centre
 set step_y [expr {[lindex $row_y 2] - [lindex $row_y 1]}]
-foreach cap {Cs2p Cs2n Cd2p Cd2n Ci2p Ci2n} {
-    set sx 0.0
-    set sy 0.0
-    set members [dict get $centroid $cap]
-    foreach u $members {
-        set sx [expr {$sx + [lindex $u 0]}]
-        set sy [expr {$sy + [lindex $u 1]}]
-    }
-    set dx [expr {$sx / [llength $members] - $xc}]
-    set dy [expr {$sy / [llength $members] - $yc}]
-    puts [format "centroid %s: %d units, offset dx = %.3f um, dy = %.3f um (grid %.1f x %.1f um)" $cap [llength $members] $dx $dy $px $step_y]
-    if {abs($dx) > $px || abs($dy) > $step_y} {
-        puts stderr "int2_sc: centroid of $cap is more than one grid step from the array centre"
-        exit 1
-    }
-}
+centroids int2_sc $centroid {Cs2p Cs2n Cd2p Cd2n Ci2p Ci2n} $xc $yc $px $step_y
 puts [format "array %.2f x %.2f um" [expr {8 * $px + 2 * $m3_x}] [expr {[lindex $row_y end] + 2 * ($capm_h + 0.2)}]]
 
 # write
-units internal
-select top cell
-puts [format "cell %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
-file mkdir build/gds
-gds write build/gds/int2_sc.gds
+report_size int2_sc
+write_gds int2_sc
 quit -noprompt

@@ -39,8 +39,9 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
+$(GDS) $(OWN): layout/draw.tcl
 build/gds/ota1.gds build/gds/ota2.gds: layout/ota.tcl
-build/gds/int2_sc.gds: layout/sc.tcl
+build/gds/int1_sc.gds build/gds/int2_sc.gds: layout/sc.tcl
 
 # own extraction of the drawn cells, parallel devices merged
 own: $(OWN)

@@ -12,7 +12,8 @@ its length, but it does not cover the via's full width there. So in neither
 direction does metal1 extend 0.03 um beyond the via on both sides.
 
 **Fix.** Every strip via gets a metal1 patch as wide as the via and 0.06 um
-longer at each end (`layout/int1_sc.tcl`). On the NMOS strips, whose gap is
+longer at each end (the jog procedure of `layout/draw.tcl`, which int1_sc draws
+through `layout/sc.tcl`). On the NMOS strips, whose gap is
 0.21 um, 0.195 um of metal1 space remains. On the rerun, Magic's full rules
 found no errors and KLayout's deck reported no items. LVS matched uniquely, with
 40 devices and 19 ports.

@@ -6,6 +6,9 @@ coef: loop coefficients a1, b1, a2, b2 on transistors from per-cycle steps (R3)
 * (the exactness of b1 = a1 and b2 = 2*a1*a2 in charge).
 .option num_threads=1
 .include interface.sp
+* Evaluate every device at every time point. With device bypass, int1's steps
+* scattered by 0.13 mV rms and a1 by 0.5 % from one netlist to the next.
+.option bypass=0
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 
@@ -24,8 +27,8 @@ RXP xp_s xp 1k
 VXN xn_s 0 PULSE({vcm_in+0.075} {vcm_in-0.075} {1.25*tclk} 1n 1n {6*tclk-1n} {12*tclk})
 RXN xn_s xn 1k
 
-* RUN about 32 cycles after tpd; 4 cycles skipped and 49 read after it.
-.param tstop = {tpd + (32 + 4 + 49 + 3)*tclk}
+* RUN about 32 cycles after tpd; 4 cycles skipped and 25 read after it.
+.param tstop = {tpd + (32 + 4 + 25 + 3)*tclk}
 .save v(y1p) v(y1n) v(y2p) v(y2n) v(ph1) v(xp) v(xn) v(q) v(run)
 .tran {tstep} {tstop}
 .control

@@ -6,8 +6,10 @@ and of the first landing (S1-S3). For each it gives the severity, the fix or
 the reason for none, the test or run that covers it, and what that run gave.
 "Schematic" means the transistor-level SPICE of ``cells/`` with estimated wire
 loads. "Extracted" means the capacitance-only netlist that ``signoff extract``
-makes from the drawn ``ota1`` and ``int1_sc``. A part that is not built yet is
-named as such, and its row in ``signoff/pending`` keeps it open.
+makes from the drawn cells, or the project's own (``layout/extract.tcl``, the
+same with parallel fingers merged), which the signoff accepts in its place. A
+part that is not built yet is named as such, and its row in ``signoff/pending``
+keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,7 @@ named as such, and its row in ``signoff/pending`` keeps it open.
      - high
      - int1_step prints both phases and settle_ns takes the later; the AC decks take the worse phase
      - int1_step at every corner; tests/test_settle.py picks the worse in both orders
-     - later phase at every corner, phase 2 / phase 1: tt 64.8 / 32.5, ss_cold 115.2 / 66.5, ss_hot 90.2 / 42.2, ff_cold 61.8 / 26.0, ff_hot 58.5 / 33.3 ns (signoff run signoff/int1.toml, 2026-12-20, extracted); the copy with Cs2 removed was run in the first landing only (11.3 to 0 ns at tt, schematic)
+     - later phase at every corner, phase 2 / phase 1: tt 69.3 / 39.7, ss_cold 121.4 / 68.3, ss_hot 97.8 / 53.8, ff_cold 55.8 / 29.1, ff_hot 55.1 / 27.0 ns (signoff run signoff/int1.toml, 2026-12-20, every block extracted); the copy with Cs2 removed was run in the first landing only (11.3 to 0 ns at tt, schematic)
    * - R3
      - exactness checked on counts, not charge (Cd2 with no phase-1 level passes a count check)
      - high
@@ -102,7 +104,7 @@ named as such, and its row in ``signoff/pending`` keeps it open.
      - medium
      - Cu1 = 0.5 pF, Cs1 = 2 and Ci1 = 10 units a side; gains.py keeps int1's counts even
      - tests/test_gains.py; layout/int1_sc.tcl prints each capacitor's centroid offset and fails beyond one grid step
-     - 2 and 10 units with exact transfers (pytest); centroid offsets 0.000 um for Cs1p, Cs1n, Ci1p and Ci1n (layout/int1_sc.tcl, make layout)
+     - 2 and 10 units with exact transfers (pytest); centroid offsets 0.000 um for Cs1p, Cs1n, Ci1p and Ci1n (layout/int1_sc.tcl, make layout); int2's odd counts (Cs2 5, Cd2 2, Ci2 7 a side) give offsets of 0, 0 and 3.25 um at most, within one 14.1 um grid step (layout/int2_sc.tcl, make layout)
    * - R15
      - OTA1's 1/f noise is twice its budget (18.7 uV)
      - high
@@ -112,9 +114,9 @@ named as such, and its row in ``signoff/pending`` keeps it open.
    * - R16
      - the run budget does not fit a 2-core machine
      - high
-     - KLU and device bypass on the transient decks, clkgen_phase's wake counts at 2 ns steps, faults on short benches
+     - KLU and device bypass on the transient decks, only the read vectors saved, the clock generator's decks at 5 ns steps, drawn cells simulated from an extraction with merged fingers, faults on short benches; the clock generator's logic, 1.98 s of a 2.79 s cycle, stays on transistors as the plan asks
      - time of a mod_dc run at tt per cycle; the clean-clone CI run pinned to two cores (doc/notes/run-budget.md)
-     - 4.27 s of CPU a modulator cycle alone (200-cycle mod_dc at tt, extracted core), against 0.7 s; the pinned two-core run was not made; three attempts and their figures in doc/notes/run-budget.md; open (signoff/pending: run-budget)
+     - 2.79 s of CPU a modulator cycle alone (198-cycle mod_dc at tt, schematic), against 0.7 s; 0.81 s with ideal clock phases in place of the clock generator, so the target is out of reach by solver settings; attempts and figures, and the pinned two-core CI run, in doc/notes/run-budget.md; open (signoff/pending: run-budget)
    * - R17
      - ota1_ac's saturation guard breaks on the extracted netlist (@m probes)
      - high
@@ -138,7 +140,7 @@ named as such, and its row in ``signoff/pending`` keeps it open.
      - high
      - PD's release synchronised to CLK by two flip-flops; the counter starts at 1 (doc/notes/clkgen-wake-count.md)
      - clkgen_phase releases PD early and late in CLK high and in CLK low; row wake_cycles holds each to 32
-     - 32, 32 and 32 at tt and at the five crossed corners (signoff sim and make crossed, schematic)
+     - 32, 32 and 32 at tt and at the five crossed corners (signoff sim and make crossed, schematic), and at tt on the drawn clock generator (signoff sim, extracted)
    * - S1
      - the model's white noise draws shrink OTA1's 1/f noise
      - high

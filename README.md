@@ -28,24 +28,37 @@ a = b = 0.5 gives 0.76 V and 0.68 V, beyond the +-0.4 V in which the OTAs are
 linear at 1.62 V. `python3 design/gains.py --check` reads the unit counts from
 the netlists and fails unless both transfers are exactly the targets.
 
-The first integrator's core is drawn: `layout/ota1.tcl` and `layout/int1_sc.tcl`
-are Magic scripts that place the kit's device generators and wire them
-directly. The capacitor array of int1_sc (24 units and a ring of dummies) is
-common-centroid, and ota1's input pair is a common-centroid array of ABBA quads.
-The drawn core is signed off in `signoff/int1.toml`, where ota1_dc and int1_step
-run on both extracted netlists. `signoff/docsdm.toml` still simulates both cells
-from their schematics: the extracted ota1 made the whole run too long for CI, and
-the drawn array moves a1 by 0.5 % (signoff/pending, docsdm-layout-keys).
-OTA1 was resized for noise before it was drawn: its input pair is 240/2 um, so its
-1/f noise in band is about 5 uV (doc/notes/ota1-noise-resize.md).
+Every block of the modulator except the comparator is drawn: each has a Magic
+script in `layout/` that places the kit's device generators and wires them
+directly (`make layout` writes the GDS files into `build/gds/`, `make own` the
+project's own extraction into `build/own/`). The capacitor arrays of int1_sc and
+int2_sc are common-centroid with dummy rings, and the OTAs' input pairs are
+common-centroid quads. `layout/extract.tcl` is Magic's extraction with parallel
+fingers merged into one device each and dummies dropped; signoff accepts it
+(LVS against the schematic, and the same capacitance as its own extraction),
+and ota1_dc runs about three times faster on it than on the finger-by-finger
+netlist
+(doc/notes/own-extraction.md). `signoff/int1.toml` signs off the drawn cells:
+DRC, LVS and extraction of each, and ota1_dc and int1_step with every block they
+hold extracted. `signoff/docsdm.toml` simulates the drawn ota1, int1_sc and bias
+from their extraction and the other blocks from their schematics, to keep the
+run within CI's time (doc/notes/run-budget.md). OTA1 was resized for noise
+before it was drawn: its input pair is 240/2 um, so its 1/f noise in band is
+about 5 uV (doc/notes/ota1-noise-resize.md).
 
 | drawn cell | size | wiring (extracted) |
 |---|---|---|
 | ota1 | 88.9 x 171.6 um | 1263 fF |
-| int1_sc | 165.7 x 170.3 um | 1273 fF |
+| int1_sc | 169.0 x 177.1 um | 1414 fF |
+| ota2 | 72.8 x 163.5 um | 954 fF |
+| int2_sc | 104.4 x 111.9 um | 761 fF |
+| bias | 56.5 x 103.1 um | 428 fF |
+| clkgen | 127.5 x 124.0 um | 1700 fF |
+| dac | 60.0 x 28.7 um | 263 fF |
 
-The pictures are `doc/ota1_layout.png` and `doc/int1_sc_layout.png`, and
-`doc/int1_settle.png` shows int1's settling in both phases on the extracted cells.
+The wiring figures come from the pex check of `signoff run signoff/int1.toml`
+(2026-12-20). The pictures are `doc/*_layout.png`, and `doc/int1_settle.png`
+shows int1's settling in both phases on the extracted cells.
 
 ## Results
 
@@ -123,8 +136,10 @@ and `make cmp-offset` (the comparator's offset over 30 mismatch samples).
 - `cells/` one block a file (hand-written SPICE): `bias`, `ota1`, `ota2`, `tg`,
   `int1_sc`, `int2_sc`, `dac`, `cmp`, `clkgen` (leaf cells of the sign-off), and
   the levels above them, `int1`, `int2`, `dsm`, which decks include.
-- `layout/` the Magic scripts of the drawn cells (`ota1.tcl`, `int1_sc.tcl`) and
-  the PNG script.
+- `layout/` the Magic scripts of the drawn cells (one a cell; `draw.tcl` holds
+  the small drawing procedures that all of them share, `ota.tcl` and `sc.tcl`
+  the drawing that two cells share), the own extraction (`extract.tcl`) and the
+  PNG script.
 - `benches/` ngspice decks, `interface.sp` (the conditions every modulator deck
   shares) and the measurement scripts.
 - `design/gains.py` the low-swing gain search and the exact-transfer check.

@@ -43,18 +43,49 @@ the ratios hold where absolute times do not.
 | clkgen_por at 5 ns steps | clkgen_por | 250 s to 99 s at tt (1 ns before), run_early 0, run_cycles_por 32, por_us 17.40 against 17.45 | yes |
 | drawn cells from the project's own extraction, parallel fingers merged (layout/extract.tcl) | ota1_dc | 89 s with Magic's netlist (184 MOSFETs in ota1), 32 s with the merged one (53), 21 s on the schematic; gains equal within 0.0002 dB | yes |
 
-**Result.** 2.79 s a modulator cycle alone at tt (schematic, before the
-`.save` lines), four times the plan's 0.7 s. The target is not reached, and the
-run-budget row stays in signoff/pending with these figures; coverage was not
-cut to save time: every row keeps its corners and samples.
+**Accuracy of device bypass.** Bypass reuses a device's last evaluation while
+its terminals barely move, and int1's summing nodes move by millivolts: in the
+coef deck it scattered int1's per-cycle steps by 111-181 uV rms and a1 by up to
+0.5 % between runs that differed only in neutral details. coef now runs with
+bypass off (doc/notes/coef-device-bypass.md). The modulator decks keep it: their
+figures (0.05-0.1 % FS against 2 % FS) are far from their limits.
 
-The largest lever left is the clock generator's logic, which the plan puts on
-transistors in every modulator deck: 1.98 s of the 2.79 s a cycle. Its counter
-and power-on reset are idle for the 166 cycles after RUN and still cost 1.25 s a
-cycle. Leaner flip-flops would save little (the counter's flip-flop is 24
-transistors with its reset; a static one needs about 20); gating the
-synchroniser's clock with RUN would take about 48 switching devices out of each
-cycle (an estimated 9 % of mod_dc). Moving the wake counter out of the
-transistor decks (for example into the digital block, RUN driven by a source in
-the analog decks) would take the modulator to about 1.5 s a cycle; that is a
-change of the plan's block split, not made here.
+**The drawn cells in the modulator decks.** With ota1, int1_sc and bias
+simulated from the own extraction (signoff/docsdm.toml's layout keys), a
+198-cycle mod_dc at tt took about 20 minutes of CPU on one core (pinned run
+below), against 553 s on the schematics: the extracted wiring more than doubles
+the cost of a modulator cycle, to about 6 s.
+
+**Pinned two-core run.** `.ci/run` on a clean clone of this landing's cells
+(commit 3b34972), pinned with `taskset -c 0,1`, started at 17:07 on 2026-12-20:
+pytest and the seven layouts took 2 minutes; `signoff run signoff/int1.toml`
+ended in SIGNOFF PASS at 17:33, side by side with the start of the docsdm run;
+docsdm's 65 ota1_dc runs and 5 int1_step runs were done at 17:48, and the first
+two of mod_dc's 15 runs at 18:09. It was stopped at 18:20, after 72 minutes,
+with 13 mod_dc runs, mod_sine and the shorter benches still to run: at about
+20 minutes a mod_dc run and two at a time, it was on course for about 5 hours.
+A 2-core machine can't run `make test` within CI's 120 minutes, nor the plan's
+100.
+
+**Result.** 2.79 s a modulator cycle alone at tt on the schematics, about 6 s
+with the drawn core extracted, against the plan's 0.7 s; the pinned two-core CI
+run does not fit. The run-budget row stays in signoff/pending with these
+figures; coverage was not cut to save time: every row keeps its corners and
+samples.
+
+The levers left, none tried here:
+- The clock generator's logic, which the plan puts on transistors in every
+  modulator deck: 1.98 s of the 2.79 s a cycle. Its counter and power-on reset
+  are idle for the 166 cycles after RUN and still cost 1.25 s a cycle. Leaner
+  flip-flops would save little (the counter's flip-flop is 24 transistors with
+  its reset; a static one needs about 20); gating the synchroniser's clock with
+  RUN would take about 48 switching devices out of each cycle (an estimated 9 %
+  of mod_dc). Moving the wake counter out of the transistor decks (for example
+  into the digital block, RUN driven by a source in the analog decks) would take
+  the modulator to about 1.5 s a cycle on the schematics; that is a change of
+  the plan's block split.
+- The extracted wiring: coupling capacitors below a small threshold could be
+  left out of the own extraction (signoff asks for at least half of Magic's
+  capacitance), if the figures hold.
+- The corners and the DC levels of the modulator rows, which the locked limits
+  set and only their owner can change.

@@ -11,6 +11,9 @@ startup: start-up of the bias cell after a supply ramp and after power-down
 * Prints start_ramp_us, start_pd_us, start_us (the later) and ib1_ua.
 * The run starts at VDD = 0, so its operating point is the trivial one.
 .option num_threads=1
+* tight tolerances: at the default ones IB1's decay in power-down read 110 nA
+* at ss_cold on the extracted bias, 0.6 nA with these (doc/notes/startup-pd-tolerance.md)
+.option reltol=1e-6 abstol=1e-13
 
 VDD vdd 0 PWL(0 0 1u {vdd})
 VREFP vrefp_s 0 1.15

@@ -38,7 +38,7 @@ keeps it open.
      - high
      - plate levels per phase in int1_sc, int2_sc and dac; coefficient bench coef; planted fault cd2_no_phase1_level
      - row coef_exact (0.5 %) at tt; the fault in the sign-off run
-     - b1/a1 = 0.9989 and b2/(2 a1 a2) = 1.0007, coef_err_pct 0.113 % at tt (signoff sim of coef, schematic); with the extracted int1_sc 0.599 %, missed (a1 0.5 % high from the array's fringe capacitance; signoff/pending, docsdm-layout-keys); the fault cd2_no_phase1_level was caught in the first landing (66.4 %) and is rerun by this landing's CI
+     - coef_err_pct 0.101 % at tt with ota1, int1_sc and bias extracted (.ci/run of commit 43a9a56, 2026-12-20), after int1_sc's array was rerouted for equal wiring per unit (0.656 % before, doc/notes/int1_sc-parallel-wiring.md) and the coef deck's device bypass was turned off (doc/notes/coef-device-bypass.md); the fault cd2_no_phase1_level was caught by coef_exact in the same run
    * - R4
      - ota1_dc neither extracted nor resolved
      - high
@@ -62,7 +62,7 @@ keeps it open.
      - high
      - integrators in reset and the SR latch set until RUN, 32 cycles after PD falls; decks count from RUN
      - row cm_at_run (wake deck); mod_dc_ic from .ic with every OTA node 0.4 V off against mod_dc from reset (make start-state)
-     - cm_at_run at most 4.48 cycles (ss_cold; 3.48 at tt) after a 77 mV kick when the reset opens (signoff sim of wake, extracted int1_sc); the disturbed start differs from the reset by 0 to 0.096 % FS at the five corners, within 0.2 % FS (make start-state, schematic, doc/notes/start-state.md)
+     - cm_at_run at most 15.5 cycles (ff_hot) within the 32 (.ci/run of commit 43a9a56, ota1, int1_sc and bias extracted); 3.48 cycles at tt before the clock generator's phase-line estimates left its schematic, 13.48 after (signoff sim of wake, schematic); the disturbed start differs from the reset by 0 to 0.096 % FS at the five corners, within 0.2 % FS (make start-state, schematic, doc/notes/start-state.md)
    * - R8
      - bias spread of +-25 % unattainable
      - medium
@@ -92,7 +92,7 @@ keeps it open.
      - medium
      - pd counts the decimator once it exists; a header cuts its supply in PD
      - pd at 85 C at every corner (row ipd_stretch)
-     - ipd_stretch 0.404 uA at ff_hot, 85 C, the analog part only (signoff sim of pd, extracted int1_sc); the decimator is not built yet (signoff/pending: pd-decimator)
+     - ipd_stretch at most 0.402 uA (ff_cold, 85 C), the analog part only (.ci/run of commit 43a9a56); the decimator is not built yet (signoff/pending: pd-decimator)
    * - R13
      - noise budget does not reach 80 dB
      - high
@@ -122,7 +122,7 @@ keeps it open.
      - high
      - inner nets tail, fp, fn, sp, sn, cms, cmc, vbcm labelled on metal in ota1's top cell; the AC decks guard with node voltages and the OTA's gain at 1 kHz
      - ota1_ac and ota1_noise with the layout key (extracted ota1)
-     - ota1_ac with the guard on node voltages ran on the extracted ota1 at tt (pm_deg 85.9 deg on the first drawn ota1, signoff sim, extracted); signoff/docsdm.toml now simulates ota1 from its schematic (signoff/pending: ota1-docsdm-key)
+     - ota1_ac with the guard on node voltages on the extracted ota1 at every corner: pm_deg 75.3-78.9 deg, cm_pm_deg 90.3-94.7 deg (.ci/run of commit 43a9a56)
    * - R18
      - the joining wires of int1 vanish with the layout
      - medium
@@ -134,7 +134,7 @@ keeps it open.
      - medium
      - the layout fault says which check catches it; the model's circuit fault is aimed at sndr
      - fault ci1_plates_crossed in signoff/int1.toml (LVS); fault cd2_no_phase1_level (coef_exact)
-     - ci1_plates_crossed caught by LVS (signoff run signoff/int1.toml, 2026-12-20, extracted); cd2_no_phase1_level caught by coef_exact in the first landing's run; the model's circuit fault is not built yet (signoff/pending: faults-remaining)
+     - ci1_plates_crossed caught by LVS and cd2_no_phase1_level caught by coef_exact (.ci/run of commit 43a9a56, 2026-12-20); the model's circuit fault is not built yet (signoff/pending: faults-remaining)
    * - R20
      - the wake count depends on where PD is released (31 instead of 32)
      - high

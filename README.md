@@ -62,51 +62,51 @@ shows int1's settling in both phases on the extracted cells.
 
 ## Results
 
-The figures below come from several runs made while this landing was built,
-named in the last column and listed after the table. Each says whether it came
-from a schematic or an extracted netlist. Nothing comes from the model yet.
+The figures below come from run A, `.ci/run` on a clean clone of commit
+43a9a56 on 2026-12-20 (8 cores, 77 minutes), unless the last column names
+another run. In signoff/int1.toml every block of the benches is simulated from
+its extracted layout. In signoff/docsdm.toml ota1, int1_sc and bias are
+extracted and the other blocks are simulated from their schematics, which
+signoff reports as "met on the schematic" for a row whose bench holds any of
+them. Nothing comes from the model yet.
 
-| row | limit | worst (where) | from | run |
+| row | limit | worst (where) | configuration | run |
 |---|---|---|---|---|
-| ota1_gain, ota1_gain_drawn | >= 60 dB, all five corners | 66.35 dB (ff_hot; 66.40 dB in B, before ota1_dc was shortened) | extracted ota1, bias schematic | A, B |
-| ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 64.93 dB (ss_hot, sample 29) | extracted ota1 | B |
-| int1_settle, int1_settle_drawn | <= 150 ns, all five corners | 115.2 ns (ss_cold; phase 1 66.5 ns) | extracted ota1 and int1_sc, others schematic | A, and B with the same figures |
-| dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5, all five corners | 0.048 % FS at dcin 0 (all five corners); 0.144 % FS at dcin 0.5 (tt); dcin -0.5 not rerun since the resize | schematic | C (dcin 0), D (dcin 0.5) |
-| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | 0.022 % FS; 0.174 mA | extracted int1_sc, others schematic | E |
-| ota1_pm, ota1_cm_pm | >= 45 deg, all five corners | 73.4 deg (ff_cold); 90.5 deg (ss_cold) | schematic | D |
-| ota1_thermal_noise, ota1_flicker_noise | <= 9 uV, all five corners | 8.43 uV (ff_hot); 5.13 uV (ss_hot) | schematic | D |
-| ota1_offset | <= 5 mV (3 sigma), 30 samples at tt | 1.52 mV | schematic | D |
-| ota2_pm, ota2_cm_pm | >= 45 deg, all five corners | 76.1 deg, 72.1 deg at tt; 69.1 deg (ss_rc_low), 70.6 deg (ss_cold_hv) at the crossed corners; the other locked corners not rerun since the deck was repaired | schematic | F, G |
-| bias_start | <= 10 us, all five corners | 0.77 us (ss_rc_low, crossed); the locked corners not rerun (cell unchanged, 0.91 us at ss_cold in the first landing) | schematic | G |
-| ipd_stretch (stretch) | <= 1 uA at 85 C | 0.404 uA (ff_hot), the decimator not included | extracted int1_sc, others schematic | E |
-| coef_exact | <= 0.5 %, tt | 0.113 % on the schematic; 0.599 % with the extracted int1_sc (missed, signoff/pending) | schematic; extracted int1_sc | E |
-| wake_cycles, nonoverlap, early_edge | 32; 1-10 ns; >= 0.5 ns | 32, 32, 32 at tt and at the five crossed corners; 1.67 ns, 0.77 ns (ff_rc_high, crossed) | schematic | F, G |
-| power_on_reset | 0 | 0 at tt, ss_cold and ff_hot (the reset ends at 17.5, 26.2 and 13.8 us) | schematic | E |
-| cmp_resolve | <= 20 ns | 1.55 ns (ss_rc_low, crossed) | schematic | G |
-| cm_at_run | <= 32 cycles | 4.48 cycles (ss_cold; 3.48 at tt), after a 77 mV kick when the reset opens | extracted int1_sc, others schematic | E |
+| ota1_gain_drawn | >= 60 dB, all five corners | 66.34 dB (ff_hot) | int1 | A |
+| int1_settle_drawn | <= 150 ns, all five corners | 121.4 ns (ss_cold) | int1 | A |
+| ota1_gain | >= 60 dB | 66.34 dB (ff_hot) | docsdm | A |
+| ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 65.58 dB (ss_hot, sample 9) | docsdm | A |
+| int1_settle | <= 150 ns | 120.1 ns (ss_cold) | docsdm | A |
+| dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5 | 0.240 % FS (ff_hot, dcin -0.5) | docsdm | A |
+| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | 0.221 % FS; 0.174 mA | docsdm | A |
+| ota1_pm, ota1_cm_pm | >= 45 deg | 75.3 deg (ff_cold); 90.3 deg (ss_cold) | docsdm | A |
+| ota2_pm, ota2_cm_pm | >= 45 deg | 65.5 deg (ss_cold); 69.6 deg (tt) | docsdm | A |
+| ota1_thermal_noise, ota1_flicker_noise | <= 9 uV | 8.19 uV (ff_hot); 5.20 uV (ss_hot) | docsdm | A |
+| ota1_offset | <= 5 mV (3 sigma), 30 samples at tt | 2.10 mV | docsdm | A |
+| coef_exact | <= 0.5 %, tt | 0.101 % | docsdm | A |
+| bias_start | <= 10 us | 1.18 us (ss_cold) | docsdm | B |
+| ipd_stretch (stretch) | <= 1 uA at 85 C | 0.402 uA (ff_cold), the decimator not included | docsdm | A |
+| power_on_reset | 0 | 0 | docsdm | A |
+| wake_cycles, nonoverlap, early_edge | 32; 1-10 ns; >= 0.5 ns | 32; 1.68 ns (ff_cold); 0.86 ns (ff_cold) | docsdm | A |
+| cmp_resolve | <= 20 ns | 1.93 ns (ss_cold) | docsdm | A |
+| cm_at_run | <= 32 cycles | 15.5 cycles (ff_hot) | docsdm | A |
+| cmp_offset (outside CI) | sigma <= 5 mV, 30 samples at tt | 2.33 mV | schematic | C |
 | sndr, sndr_stretch, model_agree | >= 74 (80) dB; <= 10 % | - | model | not built: pending |
 | sinc3_bench, sinc3_reset, sinc3_route, sinc3_setup, sinc3_hold | 0; >= 0 ns | - | logic | not built: pending |
 
-The runs, all on 2026-12-20 on this machine:
-
 | run | what |
 |---|---|
-| A | `signoff run signoff/int1.toml` on the final cells and decks (the drawn core, extracted): SIGNOFF OPEN in 5 min 18 s on 8 cores. DRC, LVS and extraction pass, the layout fault is caught by LVS, and both rows hold on the extracted cells but stand pending, because their benches also hold undrawn blocks (signoff/pending) |
-| B | `.ci/run` on a clean clone with ota1's layout key still in signoff/docsdm.toml, stopped after ota1_dc and int1_step, when it was on course for more than 120 minutes |
-| C | `make start-state` (mod_dc at dcin 0 from reset at the five corners, schematic) |
-| D | `signoff sim` of each bench at the five corners, on the resized ota1's schematic (doc/notes/ota1-noise-resize.md) |
-| E | `signoff sim signoff/docsdm.toml` at the corners named: mod_sine, pd and wake with int1_sc extracted and ota1 from its schematic, clkgen_por from the schematic, coef both ways |
-| F | `signoff sim` of ota2_ac and clkgen_phase at tt |
-| G | `make crossed` (doc/notes/crossed-corners.md) |
+| A | `.ci/run` on a clean clone of commit 43a9a56: signoff/int1.toml SIGNOFF PASS (DRC, LVS and pex of the seven drawn cells, both rows, the layout fault caught by LVS); signoff/docsdm.toml ended in an error, since the startup deck read IB1 in power-down at 110 nA at ss_cold on the extracted bias (a solver tolerance, doc/notes/startup-pd-tolerance.md); every other failure there is a pending row, and the fault cd2_no_phase1_level was caught by coef_exact |
+| B | `signoff sim signoff/docsdm.toml startup` at the five corners after that fix (commit 3960ede): bias_start 0.61-1.18 us |
+| C | `make cmp-offset` (signoff/outside/outside.toml) |
 
-No whole `signoff run signoff/docsdm.toml` of these cells finished in this landing.
-The CI run of this landing makes one.
-
-The planted fault `cd2_no_phase1_level` (Cd2 without its phase-1 level, review
-R3) must turn coef_exact from met to failed, and the layout fault
-`ci1_plates_crossed` (Ci1's bottom plates on the wrong outputs in
-`layout/int1_sc.tcl`) must fail LVS. Run A caught the layout fault. The CI run
-of this landing runs both.
+The crossed corners (`make crossed`, doc/notes/crossed-corners.md) and the
+disturbed start state (`make start-state`, doc/notes/start-state.md) were run
+on the schematics before the blocks were drawn; nothing failed. The run budget,
+with the pinned two-core run, is in doc/notes/run-budget.md: a modulator cycle
+costs 2.79 s of CPU on the schematics and about 6 s with the drawn core
+extracted, against the plan's 0.7 s, and a 2-core machine can't run `make test`
+within CI's 120 minutes (signoff/pending: run-budget).
 
 `make run` remakes `doc/mod_sine_tt.png` from its mod_sine run at tt, and `make
 plots` remakes the pictures of the drawn cells and `doc/int1_settle.png`.

@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS_DRAWN := ota1 int1_sc bias clkgen dac ota2 int2_sc
+CELLS_DRAWN := ota1 int1_sc bias clkgen wake dac ota2 int2_sc
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 OWN := $(CELLS_DRAWN:%=build/own/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -42,6 +42,7 @@ build/gds/%.gds: layout/%.tcl
 $(GDS) $(OWN): layout/draw.tcl
 build/gds/ota1.gds build/gds/ota2.gds: layout/ota.tcl
 build/gds/int1_sc.gds build/gds/int2_sc.gds: layout/sc.tcl
+build/gds/clkgen.gds build/gds/wake.gds: layout/logic.tcl
 
 # own extraction of the drawn cells, parallel devices merged
 own: $(OWN)
@@ -97,6 +98,7 @@ plots: layout
 	$(PYTHON_EXE) layout/png.py build/gds/int1_sc.gds int1_sc doc/int1_sc_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/bias.gds bias doc/bias_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/clkgen.gds clkgen doc/clkgen_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/wake.gds wake doc/wake_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/dac.gds dac doc/dac_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/ota2.gds ota2 doc/ota2_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/int2_sc.gds int2_sc doc/int2_sc_layout.png
@@ -120,7 +122,7 @@ datasheet-plots:
 
 # crossed corners, outside CI: every block's shortest bench at the crossings of
 # the supply, temperature and passive ranges (doc/notes/crossed-corners.md)
-CROSSED_BENCHES := bias_dc startup ota1_ac ota2_ac ota1_noise ota1_dc dac_levels cmp_res clkgen_phase int1_step
+CROSSED_BENCHES := bias_dc startup ota1_ac ota2_ac ota1_noise ota1_dc dac_levels cmp_res clkgen_phase clkgen_por int1_step
 crossed: layout
 	$(SIGNOFF) sim signoff/outside/outside.toml $(CROSSED_BENCHES) --schematic --samples 0 --corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high --out build/signoff/crossed
 
@@ -138,3 +140,9 @@ dec-supply: gates
 
 clean:
 	rm -rf build
+
+# the whole dsm against dsm_core with RQ from a source (R31), at the five
+# locked corners and three levels, four runs at a time (doc/notes/run-budget.md)
+.PHONY: core-compare
+core-compare: own gates
+	$(SIGNOFF) sim signoff/outside/outside.toml mod_dc mod_dc_whole -j 4 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at dcin=-0.5,0,0.5 --out build/signoff/core-compare

@@ -1,7 +1,7 @@
-clkgen_phase: phase timing, wake count and supply current of the clock generator
+clkgen_phase: phase timing, wake count and supply current of the clock generator with wake
 * run_cycles is printed once for each release of PD: early in CLK high (from
 * power-down), late in CLK high and in CLK low (each after a 2 us PD pulse
-* mid-run); the row holds every value to 32.
+* mid-run); the row holds every value to 32. RUN is read at wake's output RQ.
 .option num_threads=1
 * KLU and device bypass: the same figures at two thirds of the cost
 .option klu bypass=1
@@ -25,7 +25,8 @@ VPD pd_s 0 PWL(0 {vdd} {tr1} {vdd} {tr1+10n} 0
 + {tp3} 0 {tp3+10n} {vdd} {tr3-5n} {vdd} {tr3+5n} 0)
 RPD pd_s pd 100
 
-XDUT clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc run runb vdd vss clkgen
+XCLK clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc vdd vss clkgen
+XWAKE clk pd rq vdd vss wake
 C1 ph1 0 0.3p
 C2 ph1b 0 0.3p
 C3 ph1e 0 0.3p
@@ -35,8 +36,8 @@ C6 ph2b 0 0.3p
 C7 ph2e 0 0.3p
 C8 ph2eb 0 0.3p
 CCK ckc 0 20f
-CRUN run 0 50f
-CRUNB runb 0 50f
+* RQ: the gates of dsm_core's two RUN drivers (0.42/0.84 um and 1/2 um), about 8 fF
+CRQ rq 0 10f
 
 .control
 * wake counts, supply currents and the power-down state: 5 ns steps suffice
@@ -51,14 +52,14 @@ let bad = 0
 * ---- power-down state and current (CLK toggling, PD high until 1 us) ----
 let pd_ok = 1
 let tpdchk = 0.95u
-foreach s ph1 ph1e ph2 ph2e ckc run
+foreach s ph1 ph1e ph2 ph2e ckc rq
   let x = 99
   meas tran x find v($s) at=$&tpdchk
   if x > vlo
     let pd_ok = 0
   end
 end
-foreach s ph1b ph1eb ph2b ph2eb runb
+foreach s ph1b ph1eb ph2b ph2eb
   let x = -99
   meas tran x find v($s) at=$&tpdchk
   if x < vhi
@@ -83,10 +84,10 @@ while w < 3
   let ncyc = -1
   meas tran tpdf when v(pd)=$&vh fall=$&wr
   if tpdf > 0
-    meas tran trun when v(run)=$&vh rise=1 td=$&tpdf
+    meas tran trun when v(rq)=$&vh rise=1 td=$&tpdf
   end
   if tpdf < 0 or trun < tpdf
-    echo ERROR: PD release $&wr or the RUN rising after it not found
+    echo ERROR: PD release $&wr or the RQ rising after it not found
     let bad = 1
     break
   end
@@ -96,7 +97,7 @@ while w < 3
     let tk = -1
     meas tran tk when v(clk)=$&vh rise=$&kk td=$&tpdf
     if tk < 0
-      echo ERROR: simulation ended before RUN rose after a CLK edge
+      echo ERROR: simulation ended before RQ rose after a CLK edge
       let bad = 1
       break
     end
@@ -114,7 +115,7 @@ while w < 3
 end
 let trun = trun1
 
-* ---- supply current while running: 4 cycles from the first CLK rise after RUN
+* ---- supply current while running: 4 cycles from the first CLK rise after RQ
 let iav = 1
 let tca = -1
 meas tran tca when v(clk)=$&vh rise=1 td=$&trun
@@ -128,7 +129,7 @@ end
 
 
 * phase timing: 0.5 ns steps, two cycles from the 4th CLK rise after PD falls
-* (the phases run from PD's release; RUN only stops the counter)
+* (the phases run from PD's release; RQ only stops the counter)
 tran 0.02n 4u 0 0.5n
 let vh = tran1.vh
 let vlo = tran1.vlo

@@ -1,19 +1,22 @@
-clkgen_por: power-on reset of the clock generator's wake counter
+clkgen_por: power-on reset of the wake counter, with the clock generator
 * VDD ramps from 0 to the corner's supply in 10 us with PD held low; the clock
 * runs throughout, its amplitude following VDD (it comes from the same supply).
 * Prints:
-*   por_us          time at which the power-on reset ends (internal node POR
-*                   falling through half the final supply)
+*   por_us          time at which the power-on reset ends (wake's internal
+*                   node POR falling through half the final supply for the
+*                   last time: while VDD ramps through that level, POR follows
+*                   it and can dip back across it)
 *   por_vdd         VDD at that time
-*   run_early       1 if RUN was high at any time before the 32nd CLK rising
-*                   edge after the power-on reset ended, else 0. RUN counts as
-*                   high when above VDD/2 with VDD above 0.6 V (below that no
-*                   gate of the kit switches, and no receiver reads a level)
+*   run_early       1 if RUN (wake's output RQ) was high at any time before
+*                   the 32nd CLK rising edge after the power-on reset ended,
+*                   else 0. RQ counts as high when above VDD/2 with VDD above
+*                   0.6 V (below that no gate of the kit switches, and no
+*                   receiver reads a level)
 *   run_cycles_por  CLK rising edges between the end of the power-on reset and
-*                   RUN rising (expect 32)
+*                   RQ rising (expect 32)
 * A figure that depends on a missing event is not printed (ERROR line instead).
 * Loads as in clkgen_phase.sp: 0.3 pF on each phase output, 20 fF on CKC,
-* 50 fF on RUN and RUNB.
+* 10 fF on RQ.
 .option num_threads=1
 * KLU and device bypass: the same figures at two thirds of the cost
 .option klu bypass=1
@@ -30,7 +33,8 @@ RCLK clk_s clk 100
 VPD pd_s 0 0
 RPD pd_s pd 100
 
-XDUT clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc run runb vdd vss clkgen
+XCLK clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc vdd vss clkgen
+XWAKE clk pd rq vdd vss wake
 C1 ph1 0 0.3p
 C2 ph1b 0 0.3p
 C3 ph1e 0 0.3p
@@ -40,11 +44,11 @@ C6 ph2b 0 0.3p
 C7 ph2e 0 0.3p
 C8 ph2eb 0 0.3p
 CCK ckc 0 20f
-CRUN run 0 50f
-CRUNB runb 0 50f
+* RQ: the gates of dsm_core's two RUN drivers (0.42/0.84 um and 1/2 um), about 8 fF
+CRQ rq 0 10f
 
-* RUN seen high: above VDD/2 while VDD is above 0.6 V
-BRH runhi 0 V = u(v(run) - 0.5*v(vdd)) * u(v(vdd) - 0.6)
+* RQ seen high: above VDD/2 while VDD is above 0.6 V
+BRH runhi 0 V = u(v(rq) - 0.5*v(vdd)) * u(v(vdd) - 0.6)
 
 .control
 tran 0.05n 48u 0 5n
@@ -52,7 +56,7 @@ meas tran vddv avg v(vdd) from=46u to=48u
 let vh = vddv/2
 let bad = 0
 let tpor = -1
-meas tran tpor when v(xdut.por)=$&vh fall=1
+meas tran tpor when v(xwake.por)=$&vh fall=last
 if tpor < 0
   echo ERROR: the power-on reset never ended (or never started)
   let bad = 1
@@ -73,9 +77,9 @@ end
 let bad2 = bad
 if bad = 0
   meas tran early max v(runhi) from=0 to=$&t32
-  meas tran trun when v(run)=$&vh rise=1 td=$&tpor
+  meas tran trun when v(rq)=$&vh rise=1 td=$&tpor
   if trun < 0
-    echo ERROR: RUN did not rise after the power-on reset
+    echo ERROR: RQ did not rise after the power-on reset
     let bad2 = 1
   end
 end
@@ -86,7 +90,7 @@ if bad2 = 0
     let tk = -1
     meas tran tk when v(clk)=$&vh rise=$&kk td=$&tpor
     if tk < 0
-      echo ERROR: simulation ended before RUN rose after a CLK edge
+      echo ERROR: simulation ended before RQ rose after a CLK edge
       let bad2 = 1
       break
     end
@@ -97,7 +101,7 @@ if bad2 = 0
     let kk = kk + 1
   end
 end
-* run_early stands on its own (RUN stuck high from power-up has no rising
+* run_early stands on its own (RQ stuck high from power-up has no rising
 * edge after the reset, and still reads 1 here)
 if bad = 0
   let por_us = tpor*1e6

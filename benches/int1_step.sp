@@ -11,7 +11,7 @@ int1_step: first integrator's settling, loaded by the second, in both phases (R2
 .include ../cells/int2.spice
 
 XBIAS vdd vss pd vrefp vrefn ib1 ib2 vcm vocm bias
-XCLK clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc run runb vdd vss clkgen
+XCLK clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ckc vdd vss clkgen
 XI1 xp xn s1p s1n vcm vocm y1p y1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run runb ib1 vdd vss int1
 XI2 y1p y1n d2p d2n vcm vocm y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb run runb ib2 vdd vss int2
 XDAC d db ph1 ph1b ph2 ph2b vrefp vrefn vcm s1p s1n d2p d2n vdd vss dac
@@ -19,11 +19,15 @@ XDAC d db ph1 ph1b ph2 ph2b vrefp vrefn vcm s1p s1n d2p d2n vdd vss dac
 CY2P y2p vss 20f
 CY2N y2n vss 20f
 
-* Clock rising edges at tclk/2 + k*tclk; RUN rises on edge 34, the 32nd after
-* PD falls at tpd = 1 us, and cycle 34 is the first to integrate. Cycles 34-36
-* integrate -0.1 V each; the step cycle is 37. settle.py prints the held y1
-* before the step (y1_start_v).
-.param kstep = 37
+* Clock rising edges at tclk/2 + k*tclk. RUN and RUNB come from sources just
+* after edge krun (the wake logic is not part of this bench), so cycle krun is
+* the first to integrate: cycles 10-12 integrate -0.1 V each and the step cycle
+* is 13. settle.py prints the held y1 before the step (y1_start_v).
+.param krun = 10
+.param kstep = {krun + 3}
+.param trun = {tclk/2 + krun*tclk + 2n}
+VRUN run 0 PWL(0 0 {trun} 0 {trun+0.5n} {vdd})
+VRUNB runb 0 PWL(0 {vdd} {trun} {vdd} {trun+0.5n} 0)
 .param tk = {tclk/2 + kstep*tclk}
 * x: 0 until 50 ns before the step cycle's phase 1, then +FS (0.5 V diff), 1 ns edge.
 VXP xp_s 0 PWL(0 {vcm_in} {tk-50n} {vcm_in} {tk-49n} {vcm_in+0.25})

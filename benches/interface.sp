@@ -23,6 +23,15 @@ RCLK clk_s clk 100
 VPD pd_s 0 PWL(0 {vdd} {tpd} {vdd} {tpd+10n} 0)
 RPD pd_s pd 100
 
+* RUN's flip-flop output for the decks that leave the wake logic out. RQ rises
+* 10 ns after CLK's rising edge krq, as wake's flip-flop does in the whole dsm at
+* tt (18.5 ns at ss_cold). Edge 16 comes 13.9 cycles after PD falls: the bias,
+* VCM, VOCM and both OTAs are within 1 mV of their level at RUN after at most
+* 8.4 cycles (wake bench, ss_cold), so RQ waits 1.6 times that, not the chip's
+* 32 cycles.
+.param krq = 16
+.param trq = {tclk/2 + krq*tclk + 10n}
+
 * Cap the internal step at 5 ns: held y1 and y2 agree with a 1 ns cap within
 * 0.1 mV at half the cost (doc/notes/timestep.md).
 .param tstep = 5n

@@ -1,20 +1,22 @@
-mod_dc_ic: whole modulator from a disturbed start, DC input
-* As mod_dc, but every OTA node starts 0.4 V away from its operating level
-* (.ic, released at t = 0 while PD is high). The reset until RUN must erase it:
-* the mean must equal mod_dc's from reset within 0.2 % FS.
+mod_dc_ic: modulator from a disturbed start, DC input
+* As mod_dc (dsm_core, RQ from a source at trq), but every OTA node starts 0.4 V
+* away from its operating level (.ic, released at t = 0 while PD is high). The
+* reset until RUN must erase it: the mean must equal mod_dc's from reset within
+* 0.2 % FS.
 .option num_threads=1
 .param dcin = 0
 .include interface.sp
 .include ../cells/int1.spice
 .include ../cells/int2.spice
-.include ../cells/dsm.spice
+.include ../cells/dsm_core.spice
 
 VINP inp_s 0 {vcm_in + dcin*0.25}
 RINP inp_s inp 1k
 VINN inn_s 0 {vcm_in - dcin*0.25}
 RINN inn_s inn 1k
 
-XDUT vdd vss inp inn vrefp vrefn clk pd bs run dsm
+VRQ rq 0 PWL(0 0 {trq} 0 {trq+0.5n} {vdd})
+XDUT vdd vss inp inn vrefp vrefn clk pd rq bs run dsm_core
 CBS bs 0 1p
 
 * both OTAs: outputs and summing nodes split by 0.8 V, inner nets 0.4 V off
@@ -25,7 +27,7 @@ CBS bs 0 1p
 + v(xdut.xi1.xota.fp)=1.0 v(xdut.xi1.xota.fn)=1.0 v(xdut.xi2.xota.fp)=1.0 v(xdut.xi2.xota.fn)=1.0
 + v(xdut.xi1.xota.sp)=0.65 v(xdut.xi1.xota.sn)=0.65 v(xdut.xi2.xota.sp)=0.65 v(xdut.xi2.xota.sn)=0.65
 
-.param tstop = {tpd + (32 + 32 + 128 + 6)*tclk}
+.param tstop = {trq + (32 + 128 + 2)*tclk}
 .save v(bs) v(run) v(clk)
 .tran {tstep} {tstop}
 .control

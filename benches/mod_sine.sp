@@ -8,6 +8,7 @@ mod_sine: whole modulator on transistors, -3 dBFS sine at fs/256 over 256 cycles
 .include interface.sp
 .include ../cells/int1.spice
 .include ../cells/int2.spice
+.include ../cells/dsm_core.spice
 .include ../cells/dsm.spice
 
 * x = 0.708 FS (-3 dBFS) * 0.5 V sine at fs/256 = 10 kHz, around 0.9 V, 1 kohm per side.
@@ -24,7 +25,7 @@ CBS bs 0 1p
 * RUN rises 32 cycles after PD falls; the counted cycles start 32 later.
 .param tcount = {tpd + 66*tclk}
 .param tstop = {tpd + (32 + 32 + 256 + 6)*tclk}
-.save v(bs) v(run) v(clk) i(VDD) i(VREFP) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(bs) v(run) v(clk) i(VDD) i(VREFP) v(xdut.xcore.y1p) v(xdut.xcore.y1n) v(xdut.xcore.y2p) v(xdut.xcore.y2n)
 .tran {tstep} {tstop}
 .csparam tcount = {tcount}
 .csparam tcend = {tcount + 256*tclk}
@@ -36,8 +37,8 @@ let idd_ma = -idd_avg*1000
 let iref_ua = -iref_avg*1e6
 print idd_ma
 print iref_ua
-let y1 = v(xdut.y1p) - v(xdut.y1n)
-let y2 = v(xdut.y2p) - v(xdut.y2n)
+let y1 = v(xdut.xcore.y1p) - v(xdut.xcore.y1n)
+let y2 = v(xdut.xcore.y2p) - v(xdut.xcore.y2n)
 wrdata bs.txt v(bs) v(run) v(clk)
 wrdata y.txt y1 y2
 .endc

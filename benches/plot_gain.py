@@ -16,6 +16,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import params  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist_kind  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
@@ -34,7 +37,8 @@ def main(folder, out):
     ax.axhline(60, color="k", linestyle="--", linewidth=0.8, label="limit 60 dB")
     ax.set_xlabel("differential output (V)")
     ax.set_ylabel("local DC gain (dB)")
-    ax.set_title(f"OTA1 gain against swing (ota1_dc, {Path(folder).name})", fontsize=9)
+    simulated = netlist_kind.describe(Path(folder) / "spec" / "ota1_dc")
+    ax.set_title(f"OTA1 gain against swing (ota1_dc, {Path(folder).name})\n{simulated}", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7, ncol=3)
     fig.tight_layout()

@@ -17,6 +17,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist_kind  # noqa: E402
+
 
 def find(folder, name):
     hits = sorted(Path(folder).rglob(name))
@@ -26,6 +29,8 @@ def find(folder, name):
 
 
 def main(folder, out):
+    simulated = netlist_kind.describe(folder)
+    corner = find(folder, "y.txt").parent.name
     y = np.loadtxt(find(folder, "y.txt"))
     b = np.loadtxt(find(folder, "bs.txt"))
     tb = b[:, 0]
@@ -49,7 +54,8 @@ def main(folder, out):
     for a in ax:
         a.axvline(t0, color="k", lw=0.5, ls="--")
         a.grid(alpha=0.3)
-    ax[0].set_title("docsdm, schematic, tt: -3 dBFS sine at fs/256 (mod_sine)\nvalues held at the end of each phase 1; dashed: RUN", fontsize=10)
+    ax[0].set_title(f"docsdm, {corner}: -3 dBFS sine at fs/256 (mod_sine), values held at the end of\n"
+                    f"each phase 1; dashed: RUN. {simulated}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
     print(f"wrote {out}")

@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist_kind  # noqa: E402
 import settle  # noqa: E402
 
 
@@ -23,12 +24,12 @@ def main(folder, out):
         raise SystemExit(f"plot_settle: no y1.txt under {folder}")
     t, y, ph1, ph2 = settle.read_columns(hits[-1], 3)
     vdd = max(ph1.max(), ph2.max())
-    fig = measure_and_plot(t, y, ph1, ph2, vdd, hits[-1].parent.name)
+    fig = measure_and_plot(t, y, ph1, ph2, vdd, hits[-1].parent.name, netlist_kind.describe(hits[-1].parent))
     fig.savefig(out, dpi=80)
     print(f"wrote {out}")
 
 
-def measure_and_plot(t, y, ph1, ph2, vdd, corner):
+def measure_and_plot(t, y, ph1, ph2, vdd, corner, simulated):
     figures = settle.measure(t, y, ph1, ph2, vdd, settle.STEP_TIME)
     s2, e2 = settle.phase_window(t, ph2, vdd, settle.STEP_TIME)
     s1, e1 = settle.phase_window(t, ph1, vdd, e2)
@@ -47,7 +48,7 @@ def measure_and_plot(t, y, ph1, ph2, vdd, corner):
         a.grid(alpha=0.3)
         a.legend(fontsize=7, loc="lower right")
     ax[0].set_ylabel("y1 - final value (mV)")
-    fig.suptitle(f"int1_step, {corner}: step {figures['step_v']:.3f} V from y1 = {figures['y1_start_v']:.3f} V", fontsize=10)
+    fig.suptitle(f"int1_step, {corner}: step {figures['step_v']:.3f} V from y1 = {figures['y1_start_v']:.3f} V\n{simulated}", fontsize=9)
     fig.tight_layout()
     return fig
 

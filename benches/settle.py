@@ -27,9 +27,9 @@ from pathlib import Path
 
 import numpy as np
 
-# int1_step.sp's step cycle (kstep = 37) starts its phase 1 at
-# tclk/2 + 37*tclk = 14.648 us: its phase 2 is the first after this time
-STEP_TIME = 14.65e-6
+# int1_step.sp's step cycle (kstep = 13) starts its phase 1 at
+# tclk/2 + 13*tclk = 5.273 us: its phase 2 is the first after this time
+STEP_TIME = 5.28e-6
 
 
 def read_columns(path, count):

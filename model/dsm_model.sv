@@ -35,6 +35,7 @@ module dsm_model (
   real int1_slew_vpns = 0.0;
   real t_phase_ns = 190.0;
   real cmp_offset_mv = 0.0;
+  real cmp_hysteresis_mv = 0.0;
   real ota1_thermal_uv = 9.0;
   real ota1_flicker_uv = 9.0;
   real ota2_thermal_uv = 0.0;
@@ -46,6 +47,9 @@ module dsm_model (
   bit noise_on = 0;
   integer seed = 1;
   integer white_seed;
+
+  // last decision, none while RUN is low: the latch's clock is held low then
+  real v_last = 0.0;
 
   // noise sources
   real white1_sigma = 0.0;
@@ -141,6 +145,7 @@ module dsm_model (
       else if (name == "int1_slew_vpns") int1_slew_vpns = value;
       else if (name == "t_phase_ns") t_phase_ns = value;
       else if (name == "cmp_offset_mv") cmp_offset_mv = value;
+      else if (name == "cmp_hysteresis_mv") cmp_hysteresis_mv = value;
       else if (name == "ota1_thermal_uv") begin ota1_thermal_uv = value; seen_ota1_thermal = 1; end
       else if (name == "ota1_flicker_uv") begin ota1_flicker_uv = value; seen_ota1_flicker = 1; end
       else if (name == "ota2_thermal_uv") begin ota2_thermal_uv = value; seen_ota2_thermal = 1; end
@@ -228,17 +233,24 @@ module dsm_model (
   //   p = (1 + 1/A) / (1 + (1 + a)/A),  g = 1 / (1 + (1 + a)/A),
   // from charge conservation at the summing node (P. E. Allen and D. R. Holberg,
   // CMOS Analog Circuit Design, section 9.3, Switched Capacitor Integrators,
-  // on the op amp's finite gain).
+  // on the op amp's finite gain). a1, b1, a2 and b2 are coef's steps on
+  // transistors, which hold g already: apply the leak p, and of g only its
+  // change from y1 = 0 (g/g0), where coef's int1 works.
   always @(posedge clk) begin
-    real v, gain, p, g, a, step, target, y1_sample, y1_next, y2_next, n1, n2;
+    real v, gain, p, g, g0, a, step, target, y1_sample, y1_next, y2_next, n1, n2;
 
     if (!run) begin
       y1 <= 0.0;
       y2 <= 0.0;
       bs <= 1'b0;
+      v_last = 0.0;
     end else begin
       // decide on y2[n]
-      v = (y2 + cmp_offset_mv * 1.0e-3 >= 0.0) ? 1.0 : -1.0;
+      // Q rises above the trip point that cmp_ofs measures (INP - INN at the
+      // flip), offset plus or minus half the hysteresis: the rising ramp's
+      // trip follows a -1, the falling ramp's a +1.
+      v = (y2 > (cmp_offset_mv - 0.5 * cmp_hysteresis_mv * v_last) * 1.0e-3) ? 1.0 : -1.0;
+      v_last = v;
 
       // draw this cycle's noise
       n1 = 0.0;
@@ -256,26 +268,26 @@ module dsm_model (
       // Cs1 is the input and the feedback capacitor, so a = a1.
       p = 1.0;
       g = 1.0;
+      g0 = 1.0;
       if (gain_points > 0) begin
         gain = ota1_gain(y1);
         a = a1;
         p = (1.0 + 1.0 / gain) / (1.0 + (1.0 + a) / gain);
         g = 1.0 / (1.0 + (1.0 + a) / gain);
+        g0 = 1.0 / (1.0 + (1.0 + a) / ota1_gain(0.0));
       end
-      target = p * y1 + g * (a1 * (x + n1) - b1 * v * vref_v);
+      target = p * y1 + g / g0 * (a1 * (x + n1) - b1 * v * vref_v);
       step = target - y1;
       y1_next = clip(target - settling_error(step, int1_tau_ns, int1_slew_vpns, t_phase_ns), ota1_swing_v);
 
-      // phase 2: int2, feedback factor from Cs2 and Cd2
+      // phase 2: int2, feedback factor from Cs2 and Cd2, one gain at every level
       p = 1.0;
-      g = 1.0;
       if (!ota2_ideal) begin
         gain = 10.0 ** (ota2_a0_db / 20.0);
         a = a2 + b2;
         p = (1.0 + 1.0 / gain) / (1.0 + (1.0 + a) / gain);
-        g = 1.0 / (1.0 + (1.0 + a) / gain);
       end
-      y2_next = clip(p * y2 + g * (a2 * (y1_sample + n2) - b2 * v * vref_v), ota2_swing_v);
+      y2_next = clip(p * y2 + a2 * (y1_sample + n2) - b2 * v * vref_v, ota2_swing_v);
 
       y1 <= y1_next;
       y2 <= y2_next;

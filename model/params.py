@@ -246,7 +246,9 @@ def characterise(folder, netlist, header, corner, temp, vdd, with_noise):
         pairs.append((name, figure(swing, name, "ota_swing")))
 
     pairs += list(int1_settling(folder / "y1.txt", vdd).items())
-    pairs.append(("cmp_offset_mv", figure(read_text(folder / "cmp_ofs.log"), "vos_mv", "cmp_ofs")))
+    comparator = read_text(folder / "cmp_ofs.log")
+    pairs.append(("cmp_offset_mv", figure(comparator, "vos_mv", "cmp_ofs")))
+    pairs.append(("cmp_hysteresis_mv", figure(comparator, "hyst_mv", "cmp_ofs")))
 
     if with_noise:
         ota1 = noise_figures(folder / "ota1_noise.txt", "xota1")

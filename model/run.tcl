@@ -116,6 +116,6 @@ if {$mode eq "sndr"} {
 # agreement: the transistor modulator, then the model on the same input samples
 simulate agree_tr
 set peak [file join $root model peak.py]
-project_script python3 $peak sample --record agree.txt --vdd $env(SIGNOFF_VDD) --x x.txt --y1 y1_tr.txt
+project_script python3 $peak sample --record agree.txt --vdd $env(SIGNOFF_VDD) --x x.txt --y1 y1_tr.txt --y2 y2_tr.txt
 project_script tclsh $runner --params params.txt --mode agree --input x.txt --out [file join $dir model]
 project_script python3 $peak agree --tr y1_tr.txt --model [file join $dir model y1_model.txt]

@@ -1,8 +1,8 @@
 """Known-answer tests of the measurement code in the clkgen benches.
 
 benches/clkgen_phase.sp and benches/clkgen_por.sp measure with ngspice control
-code. Here the cell is replaced by a stand-in of ideal sources with edges at
-chosen times (tests/cases/clkgen_standin.sp, clkgen_por_standin.sp), so every
+code. Here the cells clkgen and wake are replaced by stand-ins of ideal sources
+with edges at chosen times (tests/cases/clkgen_standin.sp, clkgen_por_standin.sp), so every
 figure has an answer worked out by hand; variants move one edge, swap an
 order or drop an event. ngspice must be installed: a missing one fails.
 """
@@ -85,7 +85,7 @@ def test_phase_early_edge_swapped(tmp_path):
 
 
 def test_phase_run_after_16_edges(tmp_path):
-    run = "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})"
+    run = "VRQ RQ VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})"
     s = standin("clkgen_standin.sp", line_run=(run, run.replace("13.5u 0 13.501u", "7.5u 0 7.501u")))
     f, log = run_bench("clkgen_phase.sp", s, tmp_path)
     assert run_cycles_values(log) == [16, 32, 32]
@@ -100,19 +100,21 @@ def test_phase_each_release_counted_apart(tmp_path):
 
 
 def test_phase_run_not_reset_by_pd_fails(tmp_path):
-    # RUN stays high through the PD pulses: no RUN rising after the second release
-    s = standin("clkgen_standin.sp", line_run=("VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})", "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd})"))
+    # RQ stays high through the PD pulses: no RQ rising after the second release
+    s = standin("clkgen_standin.sp", line_run=("VRQ RQ VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})", "VRQ RQ VSS PWL(0 0 13.5u 0 13.501u {vdd})"))
     f, log = run_bench("clkgen_phase.sp", s, tmp_path)
     assert "ERROR" in log
     assert run_cycles_values(log) == []
 
 
 def test_phase_pd_state_wrong(tmp_path):
-    # RUNB low during power-down: pd_ok must read 0
-    s = standin("clkgen_standin.sp", line_b=(
-        "VRUNB RUNB VSS PWL(0 {vdd} 13.5u {vdd} 13.501u 0 16.02u 0 16.021u {vdd} {trun2} {vdd} {trun2+1n} 0 31.52u 0 31.521u {vdd} {trun3} {vdd} {trun3+1n} 0)", "VRUNB RUNB VSS 0"))
+    # RQ high in power-down until 0.96 us: pd_ok must read 0, and the count
+    # from the first release stays 32
+    run = "VRQ RQ VSS PWL(0 0 13.5u 0 13.501u {vdd}"
+    s = standin("clkgen_standin.sp", line_run=(run, "VRQ RQ VSS PWL(0 {vdd} 0.96u {vdd} 0.961u 0 13.5u 0 13.501u {vdd}"))
     f, log = run_bench("clkgen_phase.sp", s, tmp_path)
     assert f["pd_ok"] == 0
+    assert run_cycles_values(log) == [32, 32, 32]
 
 
 def test_phase_missing_edge_fails(tmp_path):
@@ -127,7 +129,7 @@ def test_phase_missing_edge_fails(tmp_path):
 
 def test_phase_run_never_rises_fails(tmp_path):
     s = standin("clkgen_standin.sp", line_run=(
-        "VRUN RUN VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})", "VRUN RUN VSS 0"))
+        "VRQ RQ VSS PWL(0 0 13.5u 0 13.501u {vdd} 16.02u {vdd} 16.021u 0 {trun2} 0 {trun2+1n} {vdd} 31.52u {vdd} 31.521u 0 {trun3} 0 {trun3+1n} {vdd})", "VRQ RQ VSS 0"))
     f, log = run_bench("clkgen_phase.sp", s, tmp_path)
     assert "ERROR" in log
     assert "run_cycles" not in f
@@ -153,7 +155,7 @@ def test_por_known_answer_low_supply(tmp_path):
 
 
 def test_por_run_after_15_edges(tmp_path):
-    # RUN rises (50 %) at 18.0005 us: edges k = 31..45 lie between, and RUN is
+    # RQ rises (50 %) at 18.0005 us: edges k = 31..45 lie between, and RQ is
     # high before the 32nd edge
     s = standin("clkgen_por_standin.sp", trun="18u")
     f, log = run_bench("clkgen_por.sp", s, tmp_path)
@@ -162,33 +164,47 @@ def test_por_run_after_15_edges(tmp_path):
 
 
 def test_por_early_glitch_seen(tmp_path):
-    # RUN high from 5 to 6 us, VDD 0.9-1.08 V: counted
+    # RQ high from 5 to 6 us, VDD 0.9-1.08 V: counted
     s = standin("clkgen_por_standin.sp", line_run=(
-        "VRUN RUN VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
-        "VRUN RUN VSS PWL(0 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0 {trun} 0 {trun+1n} {vdd})"))
+        "VRQ RQ VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
+        "VRQ RQ VSS PWL(0 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0 {trun} 0 {trun+1n} {vdd})"))
     f, log = run_bench("clkgen_por.sp", s, tmp_path)
     assert f["run_early"] == 1
     assert f["run_cycles_por"] == 32
 
 
 def test_por_glitch_below_06v_ignored(tmp_path):
-    # RUN high from 2 to 3 us, VDD 0.36-0.54 V: below the 0.6 V floor
+    # RQ high from 2 to 3 us, VDD 0.36-0.54 V: below the 0.6 V floor
     s = standin("clkgen_por_standin.sp", line_run=(
-        "VRUN RUN VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
-        "VRUN RUN VSS PWL(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 {trun} 0 {trun+1n} {vdd})"))
+        "VRQ RQ VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
+        "VRQ RQ VSS PWL(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 {trun} 0 {trun+1n} {vdd})"))
     f, log = run_bench("clkgen_por.sp", s, tmp_path)
     assert f["run_early"] == 0
 
 
 def test_por_stuck_run_reads_early(tmp_path):
-    # RUN high from 5 us and never falls: early, and no edge count
+    # RQ high from 5 us and never falls: early, and no edge count
     s = standin("clkgen_por_standin.sp", line_run=(
-        "VRUN RUN VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
-        "VRUN RUN VSS PWL(0 0 5u 0 5.001u {vdd})"))
+        "VRQ RQ VSS PWL(0 0 {trun} 0 {trun+1n} {vdd})",
+        "VRQ RQ VSS PWL(0 0 5u 0 5.001u {vdd})"))
     f, log = run_bench("clkgen_por.sp", s, tmp_path)
     assert f["run_early"] == 1
     assert "run_cycles_por" not in f
     assert "ERROR" in log
+
+
+def test_por_dip_on_ramp_ignored(tmp_path):
+    # POR dips to 0.8 V (below VDD/2 = 0.9 V) for 0.1 us at 5 us, as it does
+    # while following VDD through that level, then ends at 12 us: the reset
+    # ends at 12 us, not at the dip
+    s = standin("clkgen_por_standin.sp", line_por=(
+        "VPOR POR VSS PWL(0 0 1u 0 1.001u {vdd} {tpor-0.5n}",
+        "VPOR POR VSS PWL(0 0 1u 0 1.001u {vdd} 5u {vdd} 5.001u 0.8 5.1u 0.8 5.101u {vdd} {tpor-0.5n}"))
+    f, log = run_bench("clkgen_por.sp", s, tmp_path)
+    assert "ERROR" not in log, log[-2000:]
+    assert f["por_us"] == pytest.approx(12.0, abs=0.01)
+    assert f["run_cycles_por"] == 32
+    assert f["run_early"] == 0
 
 
 def test_por_reset_never_ends_fails(tmp_path):

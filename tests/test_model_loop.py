@@ -29,12 +29,52 @@ def test_dc_input_bit_mean(tmp_path, fraction):
 
 
 def test_agree_first_cycle(tmp_path):
-    # cycle 0 decides v = +1 on y2 = 0, so y1 = a1 * (x - vref) = 0.2 * (0.1 - 0.5)
+    # cycle 0 decides v = -1 on y2 = 0, so y1 = a1 * (x + vref) = 0.2 * (0.1 + 0.5);
+    # y2 is then b2 * vref = 1/7 V, so cycle 1 decides +1
     source = write_dc(tmp_path / "dc.txt", 0.1, cycles=64)
     sim("--mode", "agree", "--input", source, "--out", tmp_path)
     y1 = np.loadtxt(tmp_path / "y1_model.txt")
-    assert y1[0, 1] == pytest.approx(-0.08, abs=1e-9)
-    assert y1[1, 1] == pytest.approx(-0.08 + 0.2 * (0.1 + 0.5), abs=1e-9)
+    assert y1[0, 1] == pytest.approx(0.12, abs=1e-9)
+    assert y1[1, 1] == pytest.approx(0.12 + 0.2 * (0.1 - 0.5), abs=1e-9)
+
+
+@pytest.mark.parametrize("trip_mv, v0, v1", [(100, -1, 1), (200, -1, -1), (-200, 1, 1), (-100, 1, -1)])
+def test_comparator_trip_point(tmp_path, trip_mv, v0, v1):
+    # Q rises only above the trip point: cycle 0 decides on y2 = 0, cycle 1 on y2 = -b2*vref*v0 = -v0/7 V
+    (tmp_path / "trip.txt").write_text(f"cmp_offset_mv {trip_mv}\n")
+    source = write_dc(tmp_path / "dc.txt", 0.1, cycles=64)
+    sim("--params", tmp_path / "trip.txt", "--mode", "agree", "--input", source, "--out", tmp_path)
+    y1 = np.loadtxt(tmp_path / "y1_model.txt")
+    print(f"trip {trip_mv} mV: y1 {y1[0, 1]:.4f} {y1[1, 1]:.4f} V")
+    assert y1[0, 1] == pytest.approx(0.2 * (0.1 - v0 * 0.5), abs=1e-9)
+    assert y1[1, 1] == pytest.approx(y1[0, 1] + 0.2 * (0.1 - v1 * 0.5), abs=1e-9)
+
+
+@pytest.mark.parametrize("hysteresis_mv, v0, v1", [(400, -1, -1), (-400, -1, 1)])
+def test_comparator_hysteresis(tmp_path, hysteresis_mv, v0, v1):
+    # the trip point is the offset for the first decision, offset - hysteresis/2
+    # after a +1 and offset + hysteresis/2 after a -1; cycle 1 decides on y2 = 1/7 V
+    (tmp_path / "hyst.txt").write_text(f"cmp_hysteresis_mv {hysteresis_mv}\n")
+    source = write_dc(tmp_path / "dc.txt", 0.1, cycles=64)
+    sim("--params", tmp_path / "hyst.txt", "--mode", "agree", "--input", source, "--out", tmp_path)
+    y1 = np.loadtxt(tmp_path / "y1_model.txt")
+    print(f"hysteresis {hysteresis_mv} mV: y1 {y1[0, 1]:.4f} {y1[1, 1]:.4f} V")
+    assert y1[0, 1] == pytest.approx(0.2 * (0.1 - v0 * 0.5), abs=1e-9)
+    assert y1[1, 1] == pytest.approx(y1[0, 1] + 0.2 * (0.1 - v1 * 0.5), abs=1e-9)
+
+
+def test_measured_coefficients_are_not_shrunk_again(tmp_path):
+    # a flat 40 dB OTA1 and OTA2: the steps are a1, b1, a2, b2 as coef measures them, and
+    # only the leak p = (1 + 1/A)/(1 + (1 + a)/A) acts on the held value
+    (tmp_path / "flat.txt").write_text("ota1_gain -0.4 40\nota1_gain 0.4 40\nota2_a0_db 40\n")
+    source = write_dc(tmp_path / "dc.txt", 0.1, cycles=64)
+    sim("--params", tmp_path / "flat.txt", "--mode", "agree", "--input", source, "--out", tmp_path)
+    y1 = np.loadtxt(tmp_path / "y1_model.txt")[:, 1]
+    p1 = (1 + 1 / 100) / (1 + 1.2 / 100)
+    print(f"y1 {y1[0]:.6f} {y1[1]:.6f} V")
+    # cycle 0: -1 on y2 = 0; cycle 1: +1 on y2 = b2*vref, unshrunk
+    assert y1[0] == pytest.approx(0.12, abs=1e-9)
+    assert y1[1] == pytest.approx(p1 * 0.12 + 0.2 * (0.1 - 0.5), abs=1e-9)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -87,16 +127,19 @@ def reference_y1(params, inputs):
     tau, slew, t = params["int1_tau_ns"], params["int1_slew_vpns"], params["t_phase_ns"]
     vref = params["vref_v"]
     y1 = y2 = 0.0
+    v = 0.0
     out = []
     for x in inputs:
-        v = 1.0 if y2 + params["cmp_offset_mv"] * 1e-3 >= 0 else -1.0
+        trip = (params["cmp_offset_mv"] - 0.5 * params["cmp_hysteresis_mv"] * v) * 1e-3
+        v = 1.0 if y2 > trip else -1.0
         sample = y1 - settling_error(y1, tau, slew, t)
         p1, g1 = leak_and_gain(10 ** (np.interp(y1, gain_v, gain_db) / 20), params["a1"])
-        target = p1 * y1 + g1 * (params["a1"] * x - params["b1"] * v * vref)
+        _, g10 = leak_and_gain(10 ** (np.interp(0.0, gain_v, gain_db) / 20), params["a1"])
+        target = p1 * y1 + g1 / g10 * (params["a1"] * x - params["b1"] * v * vref)
         y1_next = np.clip(target - settling_error(target - y1, tau, slew, t), -params["ota1_swing_v"],
                           params["ota1_swing_v"])
-        p2, g2 = leak_and_gain(10 ** (params["ota2_a0_db"] / 20), params["a2"] + params["b2"])
-        y2 = np.clip(p2 * y2 + g2 * (params["a2"] * sample - params["b2"] * v * vref), -params["ota2_swing_v"],
+        p2, _ = leak_and_gain(10 ** (params["ota2_a0_db"] / 20), params["a2"] + params["b2"])
+        y2 = np.clip(p2 * y2 + params["a2"] * sample - params["b2"] * v * vref, -params["ota2_swing_v"],
                      params["ota2_swing_v"])
         y1 = y1_next
         out.append(y1)

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import params  # noqa: E402
+import settle  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
@@ -104,9 +105,10 @@ def test_slew_rate_regions():
 
 
 def step_record(path, slew, tau2, tau1, step=0.2, dip=0.15, y0=-0.3, dt=0.05e-9, ph1_width=190e-9, ph2_width=190e-9):
-    """int1_step stand-in: the step's phase 2 from 14.8 us slews at `slew` then settles with tau2; phase 1 dips and recovers with tau1."""
-    t0, t1 = 14.8e-6, 14.8e-6 + 195e-9
-    t = np.arange(14.3e-6, 15.3e-6, dt)
+    """int1_step stand-in: the step's phase 2, 150 ns after the step time, slews at `slew` then settles with tau2; phase 1 dips and recovers with tau1."""
+    t0 = settle.STEP_TIME + 150e-9
+    t1 = t0 + 195e-9
+    t = np.arange(t0 - 0.5e-6, t0 + 0.5e-6, dt)
     ph2 = np.where(((t >= t0) & (t < t0 + ph2_width)) | ((t >= t0 - 390e-9) & (t < t0 - 390e-9 + ph2_width)), VDD, 0.0)
     ph1 = np.where(((t >= t1) & (t < t1 + ph1_width)) | ((t >= t1 - 390e-9) & (t < t1 - 390e-9 + ph1_width)), VDD, 0.0)
     y = np.full_like(t, y0)
@@ -224,3 +226,4 @@ def test_parameter_file_and_figures(tmp_path):
     assert params.figures(pairs) == ["par_temp_c = 27", "par_a1 = 0.2", "par_ota1_gain0_v = -0.400000",
                                      "par_ota1_gain0_db = 66.0000", "par_ota1_gain1_v = 0.400000",
                                      "par_ota1_gain1_db = 67.0000", "par_cs1_pf = 1"]
+

@@ -26,7 +26,8 @@ def x_of(t):
 
 def record(cycles=12, dt=0.25e-9):
     """PH1E high from 3.5 to 193.5 ns into each cycle (1 ns edges); y1 overshoots by 20 mV in
-    phase 2 and dips by 50 mV early in phase 1, then holds held_value(n) after cycle n."""
+    phase 2 and dips by 50 mV early in phase 1, then holds held_value(n) after cycle n; x
+    takes a 5 mV kick from 192.5 to 196 ns, as the opening switch gives it."""
     t = np.arange(0, cycles * T, dt)
     into = t % T
     cycle = (t // T).astype(int)
@@ -40,7 +41,8 @@ def record(cycles=12, dt=0.25e-9):
     y1[holding & (into < 50e-9)] -= 0.05
     updating = ~phase1 & (cycle >= RUN_CYCLE)
     y1[updating] = held_value(cycle[updating] - RUN_CYCLE) + 0.02
-    return t, y1, x_of(t), ph1e, run
+    x = x_of(t) + np.where((into > 192.5e-9) & (into < 196e-9), 0.005, 0.0)
+    return t, y1, x, ph1e, run
 
 
 def test_samples_known_answer():
@@ -48,9 +50,35 @@ def test_samples_known_answer():
     n = np.arange(x.size)
     assert x.size == 12 - RUN_CYCLE
     assert y1.size == x.size - 1
-    # x at PH1E's falling edge of cycle n, y1 as held in the phase 1 after it
-    assert x == pytest.approx(x_of((RUN_CYCLE + n) * T + 193.5e-9), abs=1e-6)
+    # x 5 ns before PH1E's falling edge of cycle n, y1 as held in the phase 1 after it
+    assert x == pytest.approx(x_of((RUN_CYCLE + n) * T + 188.5e-9), abs=1e-6)
     assert y1 == pytest.approx(held_value(n[:-1]), abs=1e-6)
+
+
+def test_run_inside_phase_1_starts_that_cycle():
+    # RUN 10 ns into cycle 5's phase 1 (PH1E rose at 3.5 ns): cycle 5 still integrates
+    t, y1, x, ph1e, run = record()
+    late = np.where(t > RUN_CYCLE * T + 10e-9, VDD, 0.0)
+    got, held = peak.held_samples(t, y1, x, ph1e, late, VDD)
+    assert got == pytest.approx(peak.held_samples(t, y1, x, ph1e, run, VDD)[0], abs=1e-12)
+    # RUN after phase 1 has ended leaves that cycle out
+    after = np.where(t > RUN_CYCLE * T + 200e-9, VDD, 0.0)
+    got, _ = peak.held_samples(t, y1, x, ph1e, after, VDD)
+    assert got[0] == pytest.approx(x_of((RUN_CYCLE + 1) * T + 188.5e-9), abs=1e-6)
+
+
+def test_x_at_the_edge_would_take_its_kick():
+    t, y1, x, ph1e, run = record()
+    got, _ = peak.held_samples(t, y1, x, ph1e, run, VDD)
+    n = np.arange(got.size)
+    at_edge = np.interp((RUN_CYCLE + n) * T + 193.5e-9, t, x)
+    assert np.min(at_edge - got) > 0.003
+
+
+def test_y2_is_held_like_y1():
+    t, y1, x, ph1e, run = record()
+    _, held1, held2 = peak.held_samples(t, y1, x, ph1e, run, VDD, -2 * y1)
+    assert held2 == pytest.approx(-2 * held1, abs=1e-9)
 
 
 def test_wrong_edge_or_cycle_differs():
@@ -61,6 +89,19 @@ def test_wrong_edge_or_cycle_differs():
     assert np.min(np.abs(y1 - (held_value(n) + 0.02))) > 0.015
     assert np.min(np.abs(y1 - (held_value(n) - 0.05))) > 0.04
     assert np.max(np.abs(y1[1:] - held_value(n[:-1]))) > 0.05
+
+
+def test_sample_needs_the_y2_column(tmp_path):
+    t, y1, x, ph1e, run = record()
+    columns = [t, y1, t, x, t, ph1e, t, run]
+    np.savetxt(tmp_path / "four.txt", np.column_stack(columns))
+    outputs = ["--x", tmp_path / "x.txt", "--y1", tmp_path / "y1.txt", "--y2", tmp_path / "y2.txt"]
+    assert peak.main(["sample", "--record", str(tmp_path / "four.txt"), "--vdd", str(VDD),
+                      *map(str, outputs)]) == 1
+    np.savetxt(tmp_path / "five.txt", np.column_stack(columns + [t, 0.5 * y1]))
+    assert peak.main(["sample", "--record", str(tmp_path / "five.txt"), "--vdd", str(VDD),
+                      *map(str, outputs)]) == 0
+    assert peak.read_cycles(tmp_path / "y2.txt") == pytest.approx(0.5 * peak.read_cycles(tmp_path / "y1.txt"))
 
 
 def test_no_run_or_short_record_fails():

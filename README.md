@@ -14,8 +14,10 @@ at the slow corner down to 1.62 V.
  VREFP,N ──►│ a1=b1│    │a2,b2 │    │S-ARM│ │  └────┘
             └──▲───┘    └──▲───┘    └──▲──┘ │
                └──── dac ◄─┴───────────────┘  (1-bit reference DAC on Cs1 and Cd2)
- CLK ──► clkgen: PH1, PH2, early PH1E/PH2E, complements, comparator clock; wake counter → RUN
+ CLK ──► clkgen: PH1, PH2, early PH1E/PH2E, complements, comparator clock (gated by PD)
+ CLK, PD ──► wake: power-on reset, PD synchroniser, wake counter → RQ → RUN's drivers → RUN
  PD  ──► bias: IB1, IB2 (constant-gm, start-up), VCM and VOCM from the references
+ dsm_core: every block but wake, with RUN's drivers and the BS buffer; dsm = dsm_core + wake
 ```
 
 The loop has two delaying integrators with 1-bit feedback to both, STF = z^-2 and
@@ -53,7 +55,8 @@ about 5 uV (doc/notes/ota1-noise-resize.md).
 | ota2 | 72.8 x 163.5 um | 954 fF |
 | int2_sc | 104.4 x 111.9 um | 761 fF |
 | bias | 56.5 x 103.1 um | 428 fF |
-| clkgen | 127.5 x 124.0 um | 1700 fF |
+| clkgen | 83.3 x 44.7 um | 428 fF |
+| wake | 127.7 x 93.8 um | 1243 fF |
 | dac | 60.0 x 28.7 um | 263 fF |
 
 The wiring figures come from the pex check of `signoff run signoff/int1.toml`

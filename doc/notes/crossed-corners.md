@@ -46,3 +46,33 @@ resistors at 85 C (65.7 dB at ff_hot_lv and ss_rc_low). The low resistors raise
 the bias current, and the heat lowers the output resistance. It is lower than at
 any locked corner (70.0 dB at ss_hot) but keeps 5.7 dB above the 60 dB limit.
 No block needed a change, so no crossed corner became a row.
+
+## Clock generator and wake, extracted (2026-12-21)
+
+After the wake logic left the clock generator, clkgen_phase and clkgen_por ran
+again at the five crossed corners with both cells extracted by
+layout/extract.tcl (the benches hold no other cell). The runs
+were `signoff sim signoff/outside/outside.toml clkgen_phase clkgen_por
+--corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high` into
+build/signoff/h1.crossed, and clkgen_por again into build/signoff/h1.crossed.por
+after the fix below.
+
+| figure, bench | ss_cold_hv | ff_hot_lv | ff_cold_lv | ss_rc_low | ff_rc_high | limit |
+|---|---|---|---|---|---|---|
+| wake cycles (three releases), clkgen_phase | 32, 32, 32 | 32, 32, 32 | 32, 32, 32 | 32, 32, 32 | 32, 32, 32 | 32 |
+| non-overlap (ns), clkgen_phase | 2.993 | 3.707 | 3.419 | 5.001 | 2.279 | 1 to 10 |
+| early lead (ns), clkgen_phase | 2.202 | 3.316 | 3.554 | 4.116 | 1.795 | 0.5 |
+| supply while running (uA), clkgen_phase | 15.94 | 13.16 | 12.96 | 13.08 | 15.95 | - |
+| power-down (uA), clkgen_phase | 0.426 | 0.352 | 0.345 | 0.349 | 0.428 | - |
+| end of power-on reset (us), clkgen_por | 16.88 | 18.63 | 20.21 | 21.97 | 15.15 | - |
+| RUN early, clkgen_por | 0 | 0 | 0 | 0 | 0 | 0 |
+| cycles from reset to RUN, clkgen_por | 32 | 32 | 32 | 32 | 32 | - |
+
+Every row held. The first clkgen_por run at ff_cold_lv read the end of the
+reset at 5.08 us (VDD 0.82 V) and 64 cycles to RUN. This was a fault of the
+bench, not of the cell: POR, following VDD through the measuring level during
+the ramp, dipped back across it. The bench now takes POR's last fall
+(doc/notes/clkgen-por-ramp-dip.md), and the table holds the second run. The
+figures of ff_rc_high equal those of the locked corner ff_cold in the phase
+bench, because the extracted wiring capacitance does not move with the
+corner's cap setting and clkgen has no resistor.

@@ -111,3 +111,89 @@ of commit 7b265d6 (8 cores, not pinned, 2026-12-20/21) took 115 minutes and
 846 CPU-minutes: signoff/docsdm.toml's spec check 6292 s and its faults 445 s,
 signoff/int1.toml beside it. Both ended in SIGNOFF PASS. At 846 CPU-minutes a
 2-core machine needs about seven hours; the pinned run was not made.
+
+## dsm_core against the whole dsm, and solver settings on mod_dc
+
+mod_dc and agree_tr run dsm_core with RQ from a source (benches/interface.sp),
+so the wake counter, power-on reset and synchroniser no longer cost every time
+point, and RUN rises after 13.9 cycles of reset in place of the chip's 32.
+
+**When RQ rises.** RQ rises 10 ns after CLK's rising edge krq = 16, which comes
+13.9 cycles after PD falls. The wake bench prints ready_cycles, the cycles from
+PD falling until IB1, IB2, VCM, VOCM, both OTAs' vbcm and both output CMs stay
+within 1 mV of their level half a cycle before RUN. It reads at most 8.43
+cycles (ss_cold and ss_hot), so RQ waits 1.65 times that. In the whole dsm
+wake's flip-flop switches RQ 6.5 ns (ff_hot) to 18.5 ns (ss_cold) after
+CLK's rising edge, and RUN follows about 1 ns later. The source takes the tt
+figure of 10 ns.
+
+| corner | cm_cycles | OTA1 steady | OTA2 steady | CM kick | VCM err | VOCM err | ready_cycles | RQ after CLK | RUN after CLK | CPU / folder |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.46 | 2.30 mV | 4.25 mV | 73.1 mV | 11.4 mV | 16.7 mV | 6.43 | 9.96 ns | 10.79 ns | 607 / 813 s |
+| ss_cold | 4.43 | 6.95 mV | 4.70 mV | 81.5 mV | 14.4 mV | 22.3 mV | 8.43 | 18.46 ns | 20.12 ns | 611 / 835 s |
+| ss_hot | 3.44 | 4.58 mV | 3.87 mV | 59.9 mV | 6.9 mV | 12.1 mV | 8.43 | 15.17 ns | 16.56 ns | 567 / 586 s |
+| ff_cold | 3.47 | 2.15 mV | 4.36 mV | 91.1 mV | 15.7 mV | 22.3 mV | 4.43 | 6.80 ns | 7.34 ns | 652 / 665 s |
+| ff_hot | 3.47 | 6.60 mV | 4.02 mV | 72.6 mV | 8.2 mV | 11.8 mV | 5.43 | 6.54 ns | 7.11 ns | 620 / 634 s |
+
+These are `signoff sim signoff/docsdm.toml wake --corner C` runs, with ota1,
+ota2, int1_sc, int2_sc, bias, dac, clkgen and wake simulated from their
+layouts and cmp from its schematic, with ota1's tail replica at 3.8/1
+(doc/notes/ota1-cm-replica.md). VCM and VOCM are read half a cycle before
+RUN against 0.9 V and 0.8 V. The tt and ss_cold runs printed both at RUN's edge (an earlier form of the deck); the figures above are their readings half a cycle before RUN, from the same runs' logs (r3 and r4). Each run took 92 modulator cycles of the whole dsm.
+
+**The comparison.** benches/mod_dc_whole.sp is mod_dc on the whole dsm, wake
+included (signoff/outside/outside.toml, `make core-compare`). Each pair below
+ran side by side with `signoff sim`, one ngspice thread a run, at most four of
+this comparison's runs at once on the shared 8-core machine (load 7 to 16).
+RUN's delay is from CLK's rising edge to RUN's 50 % point. The kicks are the
+largest |CM - VOCM| of either OTA and the largest |y1| over the first 2
+cycles after RUN. CPU is that of the ngspice process, read every 5 s.
+
+| corner | dcin | err_pctfs dsm | dsm_core | RUN after CLK, dsm | dsm_core | CM kick, dsm | dsm_core | y1 kick, dsm | dsm_core | CPU / folder, dsm | dsm_core |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.0481 | 0.0962 | 10.8 ns | 10.5 ns | 124.2 mV | 120.7 mV | 220.6 mV | 220.5 mV | 1248 / 1774 s | 749 / 1086 s |
+| tt | 0.5 | 0.0962 | - | 10.8 ns | - | 125.9 mV | - | 240.5 mV | - | 1241 / 1718 s | - |
+| ss_cold | 0 | 0.0481 | 0.0000 | 20.1 ns | 10.9 ns | 102.4 mV | 101.7 mV | 208.4 mV | 208.5 mV | 1337 / 1401 s | 663 / 846 s |
+| ss_cold | 0.5 | 0.0481 | 0.1442 | 20.1 ns | 10.9 ns | 101.4 mV | 101.7 mV | 196.8 mV | 196.8 mV | 1085 / 1093 s | 485 / 488 s |
+| ss_hot | 0 | 0.0481 | 0.0962 | 16.6 ns | 10.7 ns | 90.2 mV | 90.4 mV | 212.9 mV | 213.4 mV | 1312 / 1334 s | 701 / 717 s |
+| ff_cold | 0 | 0.0481 | 0.0000 | 7.3 ns | 10.3 ns | 112.6 mV | 111.5 mV | 222.9 mV | 223.7 mV | 1540 / 1568 s | 928 / 950 s |
+| ff_hot | 0 | 0.0000 | 0.0962 | 7.1 ns | 10.3 ns | 105.4 mV | 104.1 mV | 220.4 mV | 219.3 mV | 1130 / 1146 s | 650 / 667 s |
+
+The tt pair ran with ota1's tail replica at 4/1, before the fix of
+doc/notes/ota1-cm-replica.md; the other pairs with 3.8/1. The tt run at
+dcin 0.5 on the whole dsm (4/1) has no dsm_core partner.
+
+The bounds that dsm_core with RQ from a source is held to against the whole
+dsm are these:
+- err_pctfs within 0.1 % FS. At dcin = 0 the loop idles in a 0101 pattern,
+  and a shift of that pattern by one cycle moves the triangular-weighted mean
+  by 2/4160 (0.048 % FS); two such steps are allowed.
+- CM kick and y1 kick within 10 mV of each other.
+- RUN's delay within 10 ns. RUN rises in phase 1 either way, and phase 1 lasts
+  about 190 ns.
+
+Every pair that ran holds all three bounds. The worst err_pctfs difference
+is 0.096 % FS, two steps, at ff_hot (dcin 0) and at ss_cold (dcin 0.5), the
+whole of the allowance; the worst kick difference
+3.5 mV (CM, tt), and the worst delay difference 9.2 ns at ss_cold, where
+wake's flip-flop is slowest. dsm_core's run costs 0.50 to 0.60 of the whole
+dsm's CPU (178 cycles against 197, and about 3.7 to 5.2 s a cycle against 5.7
+to 7.8 s). Not run: dcin -0.5 at every corner, and dcin 0.5 at ss_hot, ff_cold
+and ff_hot, and tt's dcin 0.5 pair on the fixed ota1.
+
+**chgtol 1e-13 on mod_dc alone (R30).** Each trial ran mod_dc unchanged but
+for `.option chgtol=1e-13` (a scratch copy of the tree), against the
+dsm_core run of the comparison at the same corner and level as its baseline.
+
+| corner | dcin | err_pctfs default | chgtol 1e-13 | change | CPU default | chgtol 1e-13 | folder default | chgtol 1e-13 |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | 0.0962 | 0.0481 | 0.0481 | 701 s | 277 s | 717 s | 286 s |
+| ff_cold | 0 | 0.0000 | 0.0481 | 0.0481 | 928 s | 1005 s | 950 s | 1032 s |
+
+chgtol 1e-13 is rejected: at ss_hot and ff_cold, dcin 0, err_pctfs moves by
+0.048 % FS, one step of the idle pattern, against the 0.01 % FS that a setting
+must hold. It ran 2.5 times faster at ss_hot but 8 % slower at ff_cold. The
+other thirteen pairs were not run, since two moves already reject it. trtol,
+vntol and abstol were not tried again: at dcin = 0 any setting that shifts one
+decision moves err_pctfs by 0.048 % FS, so the 0.01 % FS test asks that a
+setting leave the bitstream unchanged. mod_dc keeps the default tolerances.

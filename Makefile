@@ -20,7 +20,10 @@ run: layout own gates
 plot:
 	$(PYTHON) benches/plot_run.py build/signoff/docsdm.sim.mod_sine doc/mod_sine_tt.png
 
-test: pytest gains layout signoff pending
+# pytest beside the sign-off rather than before it (CI time)
+test: gains
+	$(MAKE) -j2 pytest signoff
+	$(MAKE) pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

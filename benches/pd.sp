@@ -6,10 +6,9 @@ pd: supply current of the IP in power-down (stretch row ipd_stretch, at 85 C)
 * printed apart. The sinc3 decimator's gates sit behind their supply header
 * (cells/dec.spice, R12), fed from the same VDD, with the bitstream and RUN from
 * the modulator.
-* The current is steady from the second cycle on: over 0.4-2.0 us and 16-17.6 us of
-* a 20 us run at ff_hot, 85 C it read within 0.6 % of its mean over 15-20 us,
-* while the switched supply VDDD, which starts from the operating point near
-* 80 mV, drifts down over tens of microseconds with no effect on it.
+* The current is steady from the second cycle on: at ff_hot, 85 C, its means
+* over 0.4-2.0 us and 16-17.6 us of a 20 us run were within 0.6 % of its mean
+* over 15-20 us, while the decimator's switched supply VDDD was still drifting.
 .option num_threads=1
 .include interface.sp
 .include ../cells/int1.spice

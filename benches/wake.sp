@@ -12,8 +12,8 @@ RINN inn_s inn 1k
 XDUT vdd vss inp inn vrefp vrefn clk pd bs run dsm
 CBS bs 0 1p
 
-* RUN near 34.5 cycles from the start, then 56 checked cycles and 1.5 to spare
-.param tstop = {tpd + 92*tclk}
+* RUN near 34.5 cycles from the start, then 48 checked cycles and 1.5 to spare
+.param tstop = {tpd + 84*tclk}
 .csparam tstop = {tstop}
 .csparam tpd = {tpd}
 .csparam tclk = {tclk}
@@ -46,10 +46,10 @@ let run_delay_ns = (trun - tck)*1e9
 let run_cycles_dsm = (trun - tpd)/tclk
 
 * checks at each phase-1 end, 5 ns before CLK falls, where the charge is held:
-* before RUN for readiness, then 56 after it
+* before RUN for readiness, then 48 after it
 let k0 = floor(tpd/tclk) + 1
 let kr = floor(trun/tclk) + 1
-let kend = kr + 55
+let kend = kr + 47
 let tlast = kend*tclk - 5e-9
 if tlast > tstop
   echo "error: the run ends before the last check"
@@ -110,7 +110,7 @@ end
 let ready_cycles = (tready - tpd)/tclk
 
 * Settling after RUN: cm_cycles runs to the last check with either CM more than
-* 10 mV from VOCM, so a CM still out at the end reads the whole window (56).
+* 10 mV from VOCM, so a CM still out at the end reads the whole window (48).
 let worst = 0
 let kick = 0
 let steady1 = 0

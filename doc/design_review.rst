@@ -1,8 +1,9 @@
 docsdm design review
 ====================
 
-This table holds every failing case found in the reviews of the plan (R1-R20)
-and of the first landing (S1-S3). For each it gives the severity, the fix or
+This table holds every failing case found in the reviews of the plan (R1-R20),
+of the first landing (S1-S3) and of the drawn core, the model and the
+decimator (R21-R31). For each it gives the severity, the fix or
 the reason for none, the test or run that covers it, and what that run gave.
 "Schematic" means the transistor-level SPICE of ``cells/`` with estimated wire
 loads. "Extracted" means the capacitance-only netlist that ``signoff extract``
@@ -141,6 +142,72 @@ keeps it open.
      - PD's release synchronised to CLK by two flip-flops; the counter starts at 1 (doc/notes/clkgen-wake-count.md)
      - clkgen_phase releases PD early and late in CLK high and in CLK low; row wake_cycles holds each to 32
      - 32, 32 and 32 at tt and at the five crossed corners (signoff sim and make crossed, schematic), and at tt on the drawn clock generator (signoff sim, extracted)
+   * - R21
+     - the sign-off does not fit a 2-core machine: every conversion deck carries the idle wake logic and waits 32 cycles before RUN
+     - high
+     - the wake logic is its own leaf ``wake`` (cells/wake.spice, layout/wake.tcl); ``dsm_core`` holds every block but wake with RUN's drivers; mod_dc and agree_tr run dsm_core with RQ from a source after 13.9 cycles of reset; int1_step and coef take RUN from sources; pd averages 4 cycles; ipd_stretch runs its three distinct corners (doc/notes/run-budget.md)
+     - the clean-clone ``.ci/run`` pinned to two cores, with its CPU per bench in the run-budget note
+     - not met: run E (clean clone, 8 cores, not pinned) took 111 minutes and 672 CPU-minutes, so two cores need at least 336 minutes against 100; no pinned run was made; mod_dc and model_agree are half of it (doc/notes/run-budget.md)
+   * - R22
+     - model_agree passes by 1 point at the slow corners, on a deck that may scatter
+     - high
+     - agree_tr runs without device bypass (a paired run at ss_hot parted at cycle 39, peaks 14.7 % apart); peak.py samples x before PH1E falls and counts the first cycle; the model no longer applies the finite-gain factor twice, signs the trip point and takes the comparator's hysteresis; int1's offset from coef was tried and rejected (doc/notes/model-agree-margin.md)
+     - model_agree at every corner; stretch row model_agree_goal (5 %); tests in tests/test_model_loop.py and tests/test_peak.py
+     - model_agree 4.00 % tt, 4.50 % ss_cold, 9.90 % ss_hot, 2.96 % ff_cold, 8.88 % ff_hot (run E, model and extracted): met, but with 0.1 point of margin at ss_hot; model_agree_goal is missed at ss_hot and ff_hot and stays in signoff/pending with the attempts in the note; the figure turns on single decisions, since the loops' peaks differ by up to 13 % once one decision falls a cycle apart
+   * - R23
+     - the decimator's outputs float in power-down
+     - high
+     - waits for the next issue of work (isolation gates on RUN at the decimator's outputs)
+     - none yet
+     - open
+   * - R24
+     - the VCM/VOCM string draws about 11 uA from the references in power-down
+     - medium
+     - waits for the next issue of work (a switch that opens the string in PD)
+     - pd prints iref_pd_ua
+     - pd prints iref_pd_ua: 9.68 uA at tt, 8.58 uA at ss_hot and 11.26 uA at ff_hot, 85 C, beside ipd_ua 0.423, 0.346 and 0.729 uA (run E, extracted)
+   * - R25
+     - ota2, int2_sc, clkgen and dac drawn but simulated as schematics in docsdm
+     - high
+     - every drawn block (ota1, int1_sc, bias, ota2, int2_sc, dac, clkgen, wake) has its layout key in signoff/docsdm.toml; the two faults in drawn cells (cd2_no_phase1_level, cd2_one_unit) now patch the schematic and the Magic script alike and rebuild the cell
+     - the sign-off's table: a row whose bench holds only drawn cells reads "met"
+     - in run E every row whose bench holds only drawn cells reads "met" (ota1_gain, ota1_gain_mc, int1_settle, ota1_pm, ota1_cm_pm, bias_start, ota1_offset, power_on_reset, wake_cycles, nonoverlap, early_edge); a row whose bench also holds the comparator, or tg switches standing for a network, reads "met on the schematic"; the faults in drawn cells were caught on the rebuilt layouts: coef_exact 16.58 % (cd2_no_phase1_level), sndr 48.07 dB at ss_cold and 49.00 dB at ss_hot (cd2_one_unit)
+   * - R26
+     - a plot says "schematic" of an extracted run
+     - low
+     - plot titles name the extracted and schematic cells from the run's own cells.spice (benches/netlist_kind.py)
+     - tests/test_netlist_kind.py; doc/mod_sine_tt.png remade
+     - mixed, all-extracted, untitled and missing inputs in pytest; doc/mod_sine_tt.png names every cell but cmp as extracted (signoff sim of mod_sine at tt, 2026-12-21)
+   * - R27
+     - cm_at_run cannot fail: the deck ended 15.5 cycles after RUN, and OTA1's output CM sat 10-12 mV above VOCM
+     - high
+     - the wake bench runs 48 cycles past RUN (56 in run E), prints about 47.5 (55.5) if a CM is still out at its end, the steady CM error of each OTA over the last 8 cycles and VCM's and VOCM's error before RUN; OTA1's tail replica is 3.8/1 (doc/notes/ota1-cm-replica.md); planted fault cmfb_ref_20mv
+     - row cm_at_run at every corner; tests/test_wake_bench.py; the fault in the sign-off
+     - cm_at_run 3.4-4.4 cycles at the five corners; OTA1's steady CM error 2.1-7.0 mV and OTA2's 3.9-4.7 mV; VCM 6.9-15.7 mV and VOCM 11.8-22.3 mV above their design values half a cycle before RUN (run E, extracted); the fault read 55.43-55.47 cycles at all five corners in run E, and 47.46 cycles at tt with the 48-cycle window (signoff sim of a patched copy); with that window cm_at_run read 4.43 cycles at ss_cold (signoff sim); tests/test_wake_bench.py passes
+   * - R28
+     - the run budget's arithmetic: the runs that R21 leaves alone are already more than the budget
+     - high
+     - doc/notes/run-budget.md keeps a table per bench from the whole run; each bench's ``minutes`` is at least 1.5 times its longest run
+     - the table of run E
+     - the table of run E in doc/notes/run-budget.md sums the 189 runs to 692.6 minutes of folder time; the largest are mod_dc 27 % and model_agree 25 %; every bench's minutes holds 1.5 times its longest run (model_agree 65 against 42.6, mod_sine 60 against 37.2, mod_dc 30 against 17.0)
+   * - R29
+     - isolation keyed to PD would open while the decimator's supply ramps
+     - high
+     - waits for the next issue of work (isolation on RUN)
+     - none yet
+     - open
+   * - R30
+     - a solver setting accepted at three corners runs at five
+     - medium
+     - chgtol 1e-13 tried again on mod_dc alone, kept only if err_pctfs moves by less than 0.01 % FS at every corner and level
+     - paired mod_dc runs outside CI (doc/notes/run-budget.md)
+     - rejected: err_pctfs moved by 0.048 % FS at ss_hot and at ff_cold (dcin 0), the first two of the fifteen pairs; the other thirteen were not run; mod_dc and agree_tr keep the default tolerances (signoff sim, extracted)
+   * - R31
+     - ideal RUN sources start the conversion decks from a state the chip never has
+     - medium
+     - RUN's drivers sit in dsm_core and only RQ comes from a source, 10 ns after CLK's rising edge; mod_dc_whole (outside CI) runs the whole dsm for comparison
+     - ``make core-compare`` against mod_dc, bounds 0.1 % FS, 10 mV and 10 ns
+     - six pairs of fifteen ran, at every corner at dcin 0 and at ss_cold at 0.5: err_pctfs within 0.096 % FS, kicks within 3.5 mV, RUN's delay within 9.2 ns (RQ 6.5-18.5 ns after CLK in the whole dsm); dcin -0.5 and the other 0.5 pairs were not run (signoff sim, extracted, doc/notes/run-budget.md)
    * - S1
      - the model's white noise draws shrink OTA1's 1/f noise
      - high

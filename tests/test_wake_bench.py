@@ -66,7 +66,7 @@ def test_still_out_at_the_end_reads_above_the_limit(tmp_path):
     code, f, log = run_wake(tmp_path, cm1_late="12m")
     assert code == 0, log[-2000:]
     assert f["cm_cycles"] > 32
-    assert f["cm_cycles"] == pytest.approx(cycles_to_last_out(35 + 55), abs=0.01)
+    assert f["cm_cycles"] == pytest.approx(cycles_to_last_out(35 + 47), abs=0.01)
     assert f["cm1_steady_mv"] == pytest.approx(12.0, abs=0.01)
 
 
@@ -75,7 +75,7 @@ def test_other_ota_and_sign(tmp_path):
     # OTA1 out, and the steady figures change places
     code, f, log = run_wake(tmp_path, cm1_early="4m", cm2_late="-15m")
     assert code == 0, log[-2000:]
-    assert f["cm_cycles"] == pytest.approx(cycles_to_last_out(35 + 55), abs=0.01)
+    assert f["cm_cycles"] == pytest.approx(cycles_to_last_out(35 + 47), abs=0.01)
     assert f["cm1_steady_mv"] == pytest.approx(4.0, abs=0.01)
     assert f["cm2_steady_mv"] == pytest.approx(15.0, abs=0.01)
 

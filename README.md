@@ -42,9 +42,10 @@ and ota1_dc runs about three times faster on it than on the finger-by-finger
 netlist
 (doc/notes/own-extraction.md). `signoff/int1.toml` signs off the drawn cells:
 DRC, LVS and extraction of each, and ota1_dc and int1_step with every block they
-hold extracted. `signoff/docsdm.toml` simulates the drawn ota1, int1_sc and bias
-from their extraction and the other blocks from their schematics, to keep the
-run within CI's time (doc/notes/run-budget.md). OTA1 was resized for noise
+hold extracted. `signoff/docsdm.toml` simulates every drawn block from its
+extraction and only the comparator (and the wiring between the blocks, which
+is still an estimate in `cells/int1.spice`, `int2.spice` and `dsm_core.spice`)
+from its schematic. OTA1 was resized for noise
 before it was drawn: its input pair is 240/2 um, so its 1/f noise in band is
 about 5 uV (doc/notes/ota1-noise-resize.md).
 
@@ -65,65 +66,76 @@ shows int1's settling in both phases on the extracted cells.
 
 ## Results
 
-The figures below come from run A, `.ci/run` on a clean clone of commit 7b265d6
-on 2026-12-20/21 (8 cores, 115 minutes), unless the last column names another
-run. In signoff/int1.toml every block of the benches is simulated from its
-extracted layout. In signoff/docsdm.toml ota1, int1_sc and bias are extracted
-and the other blocks are simulated from their schematics, which signoff reports
-as "met on the schematic" for a row whose bench holds any of them. sndr comes
-from the model with the parameters that its bench measured on those netlists
-at the corner; model_agree compares the model with the transistor modulator.
+The figures below come from run E, `.ci/run` on a clean clone of commit 2e088a7
+on 2026-12-21 (8 cores, not pinned, 111 minutes), unless the last column
+names another run. In signoff/int1.toml every block of the benches is
+simulated from its extracted layout. In signoff/docsdm.toml every drawn block
+is extracted, and the comparator and the estimated wires between the blocks
+come from their schematics; signoff reports a row whose bench holds the
+comparator as "met on the schematic". sndr comes from the model with the
+parameters that its bench measured on those netlists at the corner;
+model_agree compares the model with the transistor modulator.
 
 | row | limit | worst (where) | source | configuration | run |
 |---|---|---|---|---|---|
-| ota1_gain_drawn | >= 60 dB, all five corners | 66.34 dB (ff_hot) | extracted | int1 | A |
-| int1_settle_drawn | <= 150 ns, all five corners | 121.4 ns (ss_cold) | extracted | int1 | A |
-| sndr (sndr_stretch) | >= 74 dB (80), ss_cold and ss_hot | 81.89 dB (ss_hot); 82.73 dB at ss_cold | model | docsdm | A |
-| model_agree | <= 10 % | 8.96 % (ss_hot); 8.91 % ss_cold, 5.51 % tt, 1.63 % ff_hot, 0.15 % ff_cold | model and transistors | docsdm | A |
-| ota1_gain | >= 60 dB | 66.34 dB (ff_hot) | extracted | docsdm | A |
-| ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 65.58 dB | extracted | docsdm | A |
-| int1_settle | <= 150 ns | 120.1 ns (ss_cold) | extracted | docsdm | A |
-| dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5 | 0.240 % FS (ff_hot, dcin -0.5) | extracted | docsdm | A |
-| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | 0.221 % FS; 0.174 mA | extracted | docsdm | A |
-| ota1_pm, ota1_cm_pm | >= 45 deg | 75.3 deg (ff_cold); 90.3 deg (ss_cold) | extracted | docsdm | A |
-| ota2_pm, ota2_cm_pm | >= 45 deg | 65.5 deg (ss_cold); 69.6 deg (tt) | schematic | docsdm | A |
-| ota1_thermal_noise, ota1_flicker_noise | <= 9 uV | 8.19 uV (ff_hot); 5.20 uV (ss_hot) | extracted | docsdm | A |
-| ota1_offset | <= 5 mV (3 sigma), 30 samples at tt | 2.10 mV | extracted | docsdm | A |
-| coef_exact | <= 0.5 %, tt | 0.101 % | extracted | docsdm | A |
-| bias_start | <= 10 us | 1.18 us (ss_cold) | extracted | docsdm | A |
-| ipd_stretch (stretch) | <= 1 uA at 85 C | 0.411 uA (ff_cold and ff_hot at 85 C), the decimator's gates included behind their header | extracted, gates on the kit's cell SPICE | docsdm | A |
-| power_on_reset | 0 | 0 | schematic | docsdm | A |
-| wake_cycles, nonoverlap, early_edge | 32; 1-10 ns; >= 0.5 ns | 32; 1.68 ns (ff_cold); 0.86 ns (ff_cold) | schematic | docsdm | A |
-| cmp_resolve | <= 20 ns | 1.93 ns (ss_cold) | schematic | docsdm | A |
-| cm_at_run | <= 32 cycles | 15.5 cycles (ff_hot) | extracted | docsdm | A |
-| sinc3_bench, sinc3_reset | 0; 0 | 0 failures; 0 unknown outputs of 13158 | RTL (Icarus) | docsdm | A |
-| sinc3_route, sinc3_setup, sinc3_hold | 0; >= 0 ns; >= 0 ns | 0 violations; 299.35 ns; 0.092 ns (fast Liberty) | routed (OpenROAD flow, sky130hd) | docsdm | A |
+| ota1_gain_drawn | >= 60 dB, all five corners | 64.98 dB (ff_hot) | extracted | int1 | E |
+| int1_settle_drawn | <= 150 ns, all five corners | 119.3 ns (ss_cold) | extracted | int1 | E |
+| sndr (sndr_stretch) | >= 74 dB (80), ss_cold and ss_hot | 81.76 dB (ss_hot); 82.88 dB at ss_cold | model | docsdm | E |
+| model_agree | <= 10 % | 9.90 % (ss_hot); 8.88 % ff_hot, 4.50 % ss_cold, 4.00 % tt, 2.96 % ff_cold | model and transistors | docsdm | E |
+| model_agree_goal (project stretch) | <= 5 % | missed at ss_hot (9.90 %) and ff_hot (8.88 %) | model and transistors | docsdm | E |
+| ota1_gain | >= 60 dB | 64.98 dB (ff_hot) | extracted | docsdm | E |
+| ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 66.30 dB (ss_hot) | extracted | docsdm | E |
+| int1_settle | <= 150 ns | 119.3 ns (ss_cold) | extracted | docsdm | E |
+| dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5 | 0.192 % FS (ff_hot, dcin -0.5) | extracted | docsdm | E |
+| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | 0.130 % FS; 0.177 mA | extracted | docsdm | E |
+| ota1_pm, ota1_cm_pm | >= 45 deg | 75.9 deg (ff_cold); 90.5 deg (ss_cold) | extracted | docsdm | E |
+| ota2_pm, ota2_cm_pm | >= 45 deg | 76.8 deg (ss_cold); 80.6 deg (ss_hot) | extracted | docsdm | E |
+| ota1_thermal_noise, ota1_flicker_noise | <= 9 uV | 8.19 uV (ff_hot); 5.21 uV (ss_hot) | extracted | docsdm | E |
+| ota1_offset | <= 5 mV (3 sigma), 30 samples at tt | 2.11 mV | extracted | docsdm | E |
+| coef_exact | <= 0.5 %, tt | 0.087 % | extracted | docsdm | E |
+| bias_start | <= 10 us | 1.18 us (ss_cold) | extracted | docsdm | E |
+| ipd_stretch (stretch) | <= 1 uA at 85 C, tt, ss_hot and ff_hot | 0.729 uA (ff_hot), the decimator's gates included behind their header | extracted, gates on the kit's cell SPICE | docsdm | E |
+| power_on_reset | 0 | 0 | extracted | docsdm | E |
+| wake_cycles, nonoverlap, early_edge | 32; 1-10 ns; >= 0.5 ns | 32; 2.28 ns (ff_cold); 1.80 ns (ff_cold) | extracted | docsdm | E |
+| cmp_resolve | <= 20 ns | 1.93 ns (ss_cold) | schematic | docsdm | E |
+| cm_at_run | <= 32 cycles | 4.4 cycles (ss_cold); OTA1's steady CM error at most 7.0 mV | extracted | docsdm | E |
+| sinc3_bench, sinc3_reset | 0; 0 | 0 failures; 0 unknown outputs | RTL (Icarus) | docsdm | E |
+| sinc3_route, sinc3_setup, sinc3_hold | 0; >= 0 ns; >= 0 ns | 0 violations; 299.35 ns; 0.092 ns (fast Liberty) | routed (OpenROAD flow, sky130hd) | docsdm | E |
 | cmp_offset (outside CI) | sigma <= 5 mV, 30 samples at tt | 2.33 mV | schematic | outside | C |
 | decimator on its header, converting (outside CI) | - | 3.4 uA mean, VDDD droop 95 mV at ss_cold | gates on the kit's cell SPICE | outside | D |
 
-Planted faults, each caught in run A: ci1_plates_crossed (int1: LVS),
-cd2_no_phase1_level (coef_exact), cd2_one_unit (sndr: 51.78 dB at ss_cold and 51.02 dB at ss_hot) and
-sinc3_fill_two_words (sinc3_bench).
+Planted faults, each caught in run E: ci1_plates_crossed (int1: LVS),
+cd2_no_phase1_level (coef_exact 16.58 %), cd2_one_unit (sndr 48.07 dB at
+ss_cold and 49.00 dB at ss_hot), cmfb_ref_20mv (cm_at_run 55.4-55.5 cycles at
+every corner, OTA1's CM 17-25 mV from VOCM) and sinc3_fill_two_words
+(sinc3_bench: 8 failures). The two faults in drawn cells change the schematic
+and the Magic script alike, and the sign-off rebuilds the cell's layout and
+extraction in the planted copy.
 
 | run | what |
 |---|---|
-| A | `.ci/run` on a clean clone of commit 7b265d6 (`make test`): signoff/int1.toml SIGNOFF PASS; signoff/docsdm.toml SIGNOFF PASS (28 of 28 spec items, 3 of 3 faults; 105 minutes of its own); the lock check was not applicable there, as the clone has no locked copy beside it, and `signoff lock` in the work tree passes |
+| E | `.ci/run` on a clean clone of commit 2e088a7 (`make test`) with the locked files beside it: signoff/int1.toml SIGNOFF PASS; signoff/docsdm.toml SIGNOFF PASS (28 of 28 spec items, 4 of 4 faults, 79 minutes of spec and 30 of faults); 672 CPU-minutes in all |
 | C | `make cmp-offset` (signoff/outside/outside.toml) |
 | D | `make dec-supply` (signoff/outside/outside.toml) at ss_cold |
 
-The model's margin on model_agree is thin at the slow corners: a peak over one
-signal period moves with any one decision that the two loops take a cycle
-apart (doc/notes/model-agree-margin.md). The noise budget's quantization
-figure was low (doc/notes/quantization-noise-budget.md): the 1-bit loop leaves
-16.5 uV in band at -3 dBFS, and sndr still holds with 7.9 dB to spare.
+model_agree holds at every corner but its margin is chance: while the two loops
+take the same decisions the held y1 agrees within 0.4 mV, and once one
+decision falls a cycle apart their peaks differ by up to 13 % either way
+(doc/notes/model-agree-margin.md). The noise budget's quantization figure was
+low (doc/notes/quantization-noise-budget.md): the 1-bit loop leaves 16.5 uV in
+band at -3 dBFS, and sndr still holds with 7.8 dB to spare.
 
-The crossed corners (`make crossed`, doc/notes/crossed-corners.md) and the
-disturbed start state (`make start-state`, doc/notes/start-state.md) were run
-on the schematics before the blocks were drawn; nothing failed. The run budget
-is in doc/notes/run-budget.md: a modulator cycle costs 2.79 s of CPU on the
-schematics and about 6 s with the drawn core extracted, against the plan's
-0.7 s, and a 2-core machine can't run `make test` within CI's 120 minutes
-(signoff/pending: run-budget).
+The conversion decks (mod_dc, agree_tr) run dsm_core, with RQ from a source 10
+ns after CLK's rising edge 16, 13.9 cycles after PD falls, where the bias and
+both common modes have settled; the whole dsm, wake included, runs in
+mod_sine, pd and the wake bench. `make core-compare` runs mod_dc on the whole
+dsm for comparison (doc/notes/run-budget.md). The crossed corners were run
+again on the extracted clkgen and wake (doc/notes/crossed-corners.md); nothing
+failed. The run budget is not met: run E's 672 CPU-minutes need at least 336 minutes
+on two cores against the plan's 100, so no pinned run was made
+(doc/notes/run-budget.md, with the cost of every bench; signoff/pending:
+run-budget). After run E the wake bench's window after RUN went from 56 to 48
+cycles and pytest runs beside the sign-off (`make test`).
 
 `make run` remakes `doc/mod_sine_tt.png` from its mod_sine run at tt, `make
 plots` the pictures of the drawn cells and `doc/int1_settle.png`, `make
@@ -149,18 +161,21 @@ reason. CI prints that list. `.ci/run` installs the Python packages and calls
 Runs that are too long for CI are make targets, and their results are recorded:
 `make crossed` (the crossed corners, doc/notes/crossed-corners.md), `make
 start-state` (the disturbed start against the reset, doc/notes/start-state.md),
-`make cmp-offset` (the comparator's offset over 30 mismatch samples) and `make
-dec-supply` (the decimator converting on its supply header).
+`make cmp-offset` (the comparator's offset over 30 mismatch samples), `make
+dec-supply` (the decimator converting on its supply header) and `make
+core-compare` (mod_dc on the whole dsm against dsm_core with RQ from a source,
+doc/notes/run-budget.md).
 
 ## Layout of the project
 
 - `cells/` one block a file (hand-written SPICE): `bias`, `ota1`, `ota2`, `tg`,
-  `int1_sc`, `int2_sc`, `dac`, `cmp`, `clkgen` (leaf cells of the sign-off), and
-  the levels above them, `int1`, `int2`, `dsm`, and `dec` (the decimator's gates
-  behind their supply header), which decks include.
+  `int1_sc`, `int2_sc`, `dac`, `cmp`, `clkgen`, `wake` (leaf cells of the
+  sign-off), and the levels above them, `int1`, `int2`, `dsm_core` (every block
+  but wake, with RUN's drivers and the BS buffer), `dsm` (dsm_core and wake), and
+  `dec` (the decimator's gates behind their supply header), which decks include.
 - `layout/` the Magic scripts of the drawn cells (one a cell; `draw.tcl` holds
-  the small drawing procedures that all of them share, `ota.tcl` and `sc.tcl`
-  the drawing that two cells share), the own extraction (`extract.tcl`) and the
+  the small drawing procedures that all of them share, `ota.tcl`, `sc.tcl` and
+  `logic.tcl` the drawing that two cells share), the own extraction (`extract.tcl`) and the
   PNG script.
 - `benches/` ngspice decks, `interface.sp` (the conditions every modulator deck
   shares) and the measurement scripts.

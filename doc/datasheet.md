@@ -16,7 +16,7 @@ gives you the 1-bit stream and the decimated words.
 | VREFP, VREFN | analog in | references, 1.15 V and 0.65 V; they also feed the VCM/VOCM string (about 11 uA, on in power-down) |
 | CLK | digital in | 2.56 MHz, 50 % |
 | PD | digital in | high: power-down; the decimator's supply is cut |
-| RUN | digital out | high: conversion valid; rises on the 32nd CLK rising edge after PD falls, and not before the power-on reset ends |
+| RUN | digital out | high: conversion valid; rises on the 32nd CLK rising edge after PD falls (7-20 ns after that edge), and not before the power-on reset ends |
 | BS | digital out | the 1-bit stream, 1 for v = +1; drives 1 pF |
 | DOUT[15:0] | digital out | decimated word, two's complement, held for 128 clock cycles |
 | DVALID | digital out | high for one clock cycle when a new valid word is on DOUT |
@@ -90,8 +90,8 @@ ratios that keeps y2 within 0.2-0.4 V (the floor keeps the comparator's input
 int1's counts even (one centroid) and the fewest int2 units. The smallest a1 the
 area bound allows is 1/5; a2 = 5/7 then lifts y2 to 0.39 V, just inside the
 range. The model takes the coefficients that its bench measures on transistors
-at each corner; at ss_cold they read a1 = 0.19990, b1 = 0.19980, a2 = 0.71403,
-b2 = 0.28539 (run A, sndr bench).
+at each corner; at ss_cold they read a1 = 0.19965, b1 = 0.19974, a2 = 0.71160,
+b2 = 0.28443 (run E, sndr bench).
 
 
 ## Figures
@@ -99,41 +99,42 @@ b2 = 0.28539 (run A, sndr bench).
 Every figure names its source: **model** (the real-number model
 `model/dsm_model.sv`, with parameters that the same bench measured on
 transistors at that corner, noise as an estimate from .noise and kT/C),
-**extracted** (ota1, int1_sc and bias from their drawn layouts, the other blocks
-from their schematics, as `signoff/docsdm.toml` simulates them; in
-`signoff/int1.toml` every block of the bench is extracted), or **RTL** / **routed**
-for the decimator. Unless a row names another, the run is run A: `.ci/run` on a
-clean clone of commit 7b265d6 on 2026-12-20 (`make test`: `signoff run` of
-both configurations).
+**extracted** (every drawn block from its layout, the comparator and the
+estimated wires between the blocks from their schematics, as
+`signoff/docsdm.toml` simulates them; in `signoff/int1.toml` every block of the
+bench is extracted), or **RTL** / **routed** for the decimator. Unless a row
+names another, the run is run E: `.ci/run` on a clean clone of commit 2e088a7
+on 2026-12-21 (`make test`: `signoff run` of both configurations).
 
 | figure (row) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, 1.5 kHz, 0-10 kHz (sndr) | - | 82.73 dB | 81.89 dB | - | - | >= 74 dB (stretch 80) | model |
-| model against transistors, int1's peak (model_agree) | 5.51 % | 8.91 % | 8.96 % | 0.15 % | 1.63 % | <= 10 % | model and extracted |
-| DC transfer error, worst of -0.5/0/+0.5 FS (dc_transfer) | worst 0.240 % FS (ff_hot, -0.5 FS) over all fifteen | | | | | <= 2 % FS | extracted |
-| gain error of a -3 dBFS sine at fs/256 (main_tt) | 0.221 % FS | - | - | - | - | <= 2 % FS | extracted |
-| supply current converting (idd) | 0.174 mA | - | - | - | - | <= 0.6 mA | extracted |
-| power-down current at 85 C, decimator included (ipd_stretch) | 0.114 uA | 0.055 uA | 0.055 uA | 0.411 uA | 0.411 uA | <= 1 uA (stretch) | extracted, decimator gates on the kit's cell SPICE |
-| OTA1 DC gain, least over +-0.4 V (ota1_gain) | 76.83 dB | 74.88 dB | 68.43 dB | 81.81 dB | 66.34 dB | >= 60 dB | extracted |
-| OTA1 gain, 30 mismatch samples, least (ota1_gain_mc) | - | 65.58 dB over both corners | | - | - | >= 54 dB | extracted |
-| int1 settling to 0.1 %, later phase (int1_settle) | 69.4 ns | 120.1 ns | 95.4 ns | 51.7 ns | 55.5 ns | <= 150 ns | extracted |
-| OTA1 / OTA2 phase margin (ota1_pm, ota2_pm) | 75.9 / 75.3 deg | 78.9 / 65.5 deg | 77.9 / 73.0 deg | 75.3 / 71.6 deg | 75.4 / 72.7 deg | >= 45 deg | extracted (OTA1), schematic (OTA2) |
-| OTA1 sampled thermal / 1/f noise in band, input-referred | 7.15 / 4.95 uV | 5.36 / 4.93 uV | 7.27 / 5.20 uV | 6.36 / 4.80 uV | 8.19 / 4.96 uV | <= 9 uV each (design) | extracted |
+| SNDR at -3 dBFS, 1.5 kHz, 0-10 kHz (sndr) | - | 82.88 dB | 81.76 dB | - | - | >= 74 dB (stretch 80) | model |
+| model against transistors, int1's peak (model_agree) | 4.00 % | 4.50 % | 9.90 % | 2.96 % | 8.88 % | <= 10 % | model and extracted |
+| DC transfer error, worst of -0.5/0/+0.5 FS (dc_transfer) | 0.144 % FS | 0.144 % FS | 0.144 % FS | 0.144 % FS | 0.192 % FS | <= 2 % FS | extracted |
+| gain error of a -3 dBFS sine at fs/256 (main_tt) | 0.130 % FS | - | - | - | - | <= 2 % FS | extracted |
+| supply current converting (idd) | 0.177 mA | - | - | - | - | <= 0.6 mA | extracted |
+| power-down current at 85 C, decimator included (ipd_stretch) | 0.423 uA | - | 0.346 uA | - | 0.729 uA | <= 1 uA (stretch) | extracted, decimator gates on the kit's cell SPICE |
+| OTA1 DC gain, least over +-0.4 V (ota1_gain) | 76.73 dB | 74.93 dB | 69.17 dB | 81.76 dB | 64.98 dB | >= 60 dB | extracted |
+| OTA1 gain, 30 mismatch samples, least (ota1_gain_mc) | - | 66.30 dB over both corners | | - | - | >= 54 dB | extracted |
+| int1 settling to 0.1 %, later phase (int1_settle) | 70.9 ns | 119.3 ns | 95.4 ns | 55.3 ns | 54.7 ns | <= 150 ns | extracted |
+| OTA1 / OTA2 phase margin (ota1_pm, ota2_pm) | 76.5 / 78.6 deg | 79.7 / 76.8 deg | 78.5 / 80.8 deg | 75.9 / 76.9 deg | 76.0 / 77.2 deg | >= 45 deg | extracted |
+| OTA1 sampled thermal / 1/f noise in band, input-referred | 7.15 / 4.96 uV | 5.34 / 4.94 uV | 7.28 / 5.21 uV | 6.36 / 4.80 uV | 8.19 / 4.97 uV | <= 9 uV each (design) | extracted |
 | bias start-up (bias_start) | 0.80 us | 1.18 us | 1.01 us | 0.61 us | 0.67 us | <= 10 us | extracted |
-| output CMs settled after RUN (cm_at_run) | 13.5 cycles | 6.5 cycles | 4.5 cycles | 3.5 cycles | 15.5 cycles | <= 32 cycles | extracted |
-| non-overlap / early edge (nonoverlap, early_edge) | 2.44 / 1.24 ns | 3.40 / 1.94 ns | 3.49 / 1.91 ns | 1.68 / 0.86 ns | 1.87 / 0.97 ns | 1-10 ns / >= 0.5 ns | schematic |
+| output CMs settled after RUN (cm_at_run) | 3.5 cycles | 4.4 cycles | 3.4 cycles | 3.5 cycles | 3.5 cycles | <= 32 cycles | extracted |
+| OTA1 / OTA2 steady output CM error after RUN (wake bench) | 2.3 / 4.3 mV | 7.0 / 4.7 mV | 4.6 / 3.9 mV | 2.1 / 4.4 mV | 6.6 / 4.0 mV | - | extracted |
+| non-overlap / early edge (nonoverlap, early_edge) | 3.40 / 2.74 ns | 4.83 / 4.62 ns | 5.00 / 4.12 ns | 2.28 / 1.80 ns | 2.68 / 2.03 ns | 1-10 ns / >= 0.5 ns | extracted |
 | comparator resolves 1 mV (cmp_resolve) | 1.16 ns | 1.93 ns | 1.55 ns | 0.89 ns | 0.81 ns | <= 20 ns | schematic |
-| wake cycles (wake_cycles) | 32 | 32 | 32 | 32 | 32 | 32 | schematic |
-| loop coefficients' exactness (coef_exact) | 0.101 % | - | - | - | - | <= 0.5 % | extracted |
+| wake cycles (wake_cycles) | 32 | 32 | 32 | 32 | 32 | 32 | extracted |
+| loop coefficients' exactness (coef_exact) | 0.087 % | - | - | - | - | <= 0.5 % | extracted |
 | decimator self-checking bench / reset test (sinc3_bench, sinc3_reset) | 0 failures / 0 unknown outputs | | | | | 0 | RTL |
 | decimator flow: violations, setup and hold slack (sinc3_route, _setup, _hold) | 0; 299.35 ns; 0.092 ns, worst of the slow and fast Liberty with 5 % derates | | | | | 0; >= 0 ns | routed |
 
-"Extracted" here means that the bench holds at least one drawn block from its
-extraction (signoff reports such a row as "met on the schematic" while the
-bench also holds undrawn ones). The noise rows are the design's own budget
-(ota1_thermal_noise, ota1_flicker_noise), not the specification's. The
-coefficients measured at tt by the coef bench in run A: a1 = 0.19998, b1 = 0.19988,
-a2 = 0.71501, b2 = 0.28569.
+"Extracted" here means that the bench holds every drawn block from its
+extraction. signoff reports such a row as "met on the schematic" while the
+bench also holds the comparator, which is not drawn yet. The noise rows are
+the design's own budget (ota1_thermal_noise, ota1_flicker_noise), not the
+specification's. The coefficients measured at tt by the coef bench in run E:
+a1 = 0.20006, b1 = 0.19990, a2 = 0.71150, b2 = 0.28444.
 
 ## Offset, untrimmed
 
@@ -147,25 +148,30 @@ in your firmware if you need it below these figures.
 
 ## Power
 
-At tt, 1.8 V, 27 C, the IP draws 0.174 mA from VDD while converting (row idd,
-limit 0.6 mA); the references' own current (the VCM/VOCM string) is about
-11 uA and flows in power-down too. In power-down at 85 C it draws at most
-0.411 uA (ff, 1.98 V; row ipd_stretch, stretch limit 1 uA), the decimator's
-gates included:
-its supply header holds its switched supply at 27-31 mV. Converting, the
-decimator draws 3.4 uA on average at ss_cold, and its switched supply dips
-95 mV at the clock edges (`make dec-supply`, its gate netlist on the kit's cell
-SPICE).
+At tt, 1.8 V, 27 C, the IP draws 0.177 mA from VDD while converting (row idd,
+limit 0.6 mA), and 10.7 uA flows from VREFP into the VCM/VOCM string and the
+DAC. In power-down at 85 C it draws at most 0.729 uA from VDD (ff, 1.98 V; row
+ipd_stretch, stretch limit 1 uA), the decimator's gates included, and the
+string still draws 8.6-11.3 uA from the references. Most of the supply current
+in power-down is the clock: with CLK running, the wake cell's synchroniser
+keeps toggling its clock inverters and their drawn wiring (doc/notes/pd-clock-in-wake.md).
+Stopping CLK in power-down removes that share (no bench runs the IP with CLK
+stopped). The decimator's header holds its
+switched supply at 31-38 mV. Converting, the decimator draws 3.4 uA on
+average at ss_cold, and its switched supply dips 95 mV at the clock edges
+(`make dec-supply`, its gate netlist on the kit's cell SPICE, an earlier run
+on the same gates).
 
 ## Curves
 
 - The model's spectrum at ss_cold, -3 dBFS near 1.5 kHz, noise on: `model_spectrum.png`.
 - SNDR against input level from the model at ss_cold: `model_sndr_level.png`.
-  Both use the parameters that run A's sndr bench measured at ss_cold (`make
+  Both use the parameters that run E's sndr bench measured at ss_cold (`make
   datasheet-plots`).
 - OTA1's DC gain against its differential output at the five corners, from run
-  A's ota1_dc (extracted): `ota1_gain_swing.png`.
-- int1's settling in both phases at tt (extracted, `make plots`): `int1_settle.png`.
+  E's ota1_dc (extracted): `ota1_gain_swing.png`.
+- int1's settling in both phases at tt, from run E's int1_step in
+  signoff/int1.toml (every block extracted): `int1_settle.png`.
 - The drawn core: `ota1_layout.png`, `int1_sc_layout.png`, and the other drawn
   blocks' `*_layout.png`; the routed decimator: `sinc3_routed.png`.
 

@@ -47,9 +47,11 @@ cycles from the first phase 1 that ends after RUN and reads x, y1 and y2 5 ns
 before PH1E falls. The model applies only OTA1's leak p and the change of g
 with level (g/g0) to coef's coefficients and no g to int2, and decides +1
 above the trip point offset - hysteresis/2 times the last decision (no last
-decision before the first). params.py takes the hysteresis from cmp_ofs and
-refuses a coef fit more than 1 % from exact, so model_agree and sndr stop at
-ss_cold until coef reads the comparator's decisions there.
+decision before the first). params.py takes the hysteresis from cmp_ofs.
+coef's wrong decision at ss_cold was a numerical jump of the comparator's latch
+at the 5 ns step cap; coef now runs at a 1 ns cap and reads 0.099 % at ss_cold
+(doc/notes/coef-latch-step.md). params.py takes coef's fit as it comes, so a
+circuit fault that moves the coefficients (cd2_one_unit) reaches the model.
 
 The attempts, each model run on the same transistor records (folders
 build/signoff/h3.a1_CORNER, RQ at CLK edge 10; ss_cold on its broken fit):
@@ -91,16 +93,16 @@ four jobs.
 |---|---|---|---|---|---|---|
 | tt | 1.29 | 0.2524 V (cycle 186) | 0.2556 V (149) | 15 | 29.4 min | build/signoff/h3.final_tt |
 | ss_hot | 0.25 | 0.2503 V (166) | 0.2510 V (186) | 15 | 22.0 min | build/signoff/h3.final_ss_hot |
-| ss_cold | none: params.py refuses coef's fit (40.4 % from exact) | | | | 6.2 min to the stop | build/signoff/h3.final_ss_cold |
+| ss_cold | none: params.py then refused coef's fit (40.4 % from exact) | | | | 6.2 min to the stop | build/signoff/h3.final_ss_cold |
 | ff_cold | 6.53 | 0.2833 V (185) | 0.2648 V (179) | 42 | 40.4 min | build/signoff/h3.a1_ff_cold |
 | ff_hot | 8.89 | 0.2962 V (178) | 0.2699 V (172) | 42 | 29.1 min | build/signoff/h3.a2_ff_hot |
 
-**Open.** model_agree_goal is met at tt and ss_hot only, and model_agree
-stops at ss_cold on coef's fit. The figures are still chance: on the earlier
+**Open.** In these runs model_agree_goal is met at tt and ss_hot only, and
+model_agree stopped at ss_cold on coef's fit, since mended. The figures are still chance: on the earlier
 records (RQ at edge 10) the same model read 7.23 % at tt and 11.83 % at
 ss_hot, and in the final runs the loops part by cycle 15 to 42, as y2 drifts
 or a decision near y2 = 0 leans against the previous one. Keeping the loops in
 step over all 288 cycles needs a1 - b1 to a few 1e-6: with the loop's own
 coefficients, fitted from its record, they stay in step until cycle 194 at tt
-and agree within 0.4 %. That needs a longer coef, and coef at ss_cold needs
-the comparator's late decision fixed first.
+and agree within 0.4 %. That needs a longer coef. The whole run's figures are in
+the README (run E).

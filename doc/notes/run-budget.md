@@ -1,9 +1,77 @@
-# Run budget: what a modulator cycle and the whole sign-off cost
+# Run budget: what the whole sign-off costs
 
 **Failure.** The whole `make test` must fit CI's 120 minutes on a 2-core
-machine. The plan asks for at most 0.7 s of CPU a modulator cycle alone and a
-clean-clone CI run pinned to two cores within 100 minutes. A 198-cycle mod_dc
-at tt (schematic, Gear, KLU, bypass) costs 553 s of CPU, 2.79 s a cycle.
+machine: a clean-clone `.ci/run` pinned to two cores within 100 minutes on the
+session's machine, aiming at 75. On this machine it does not. Run E, `.ci/run`
+on a clean clone of commit 2e088a7 (2026-12-21, 8 cores, not pinned, with the
+locked files beside it), took 111 minutes and 672 CPU-minutes (user and
+system time of the whole run), and ended in SIGNOFF PASS for both
+configurations. Two cores need at least 336 minutes for that CPU time, so no
+pinned run was made: it would not have ended within the session.
+
+**Where the time goes.** Each run of run E, timed from its folder (run.sp or
+command.log.cmd to the last file written). Every run is one ngspice thread, so
+the sum is close to the CPU time; under eight runs at once a run's folder time
+is a little above its CPU time. Fault runs are the planted copies' reruns.
+
+| bench or fault | runs | minutes | share | longest run |
+|---|---|---|---|---|
+| mod_dc | 15 | 188.7 | 27.2 % | 17.0 |
+| model_agree | 5 | 173.7 | 25.1 % | 42.6 |
+| fault cmfb_ref_20mv (wake at five corners) | 5 | 51.5 | 7.4 % | 11.9 |
+| wake | 5 | 50.5 | 7.3 % | 11.8 |
+| ota1_dc (docsdm, 5 corners and 60 mismatch samples) | 65 | 44.9 | 6.5 % | 1.6 |
+| mod_sine | 1 | 37.2 | 5.4 % | 37.2 |
+| clkgen_phase | 5 | 22.3 | 3.2 % | 5.1 |
+| clkgen_por | 5 | 17.6 | 2.5 % | 3.7 |
+| pd | 3 | 16.3 | 2.4 % | 6.0 |
+| sndr | 2 | 16.2 | 2.3 % | 8.9 |
+| fault cd2_one_unit (sndr) | 2 | 15.8 | 2.3 % | 8.2 |
+| int1.toml: int1_step and ota1_dc | 10 | 16.5 | 2.4 % | 2.6 |
+| ota1_ofs (30 mismatch samples) | 30 | 8.5 | 1.2 % | 0.4 |
+| int1_step (docsdm) | 5 | 7.7 | 1.1 % | 1.7 |
+| sinc3_flow | 1 | 6.9 | 1.0 % | 6.9 |
+| coef | 1 | 6.1 | 0.9 % | 6.1 |
+| fault cd2_no_phase1_level (coef) | 1 | 5.4 | 0.8 % | 5.4 |
+| cmp_res, ota1_ac, ota2_ac, ota1_noise, startup, sinc3 benches and faults | 28 | 6.8 | 1.0 % | 0.7 |
+| total | 189 | 692.6 | 100 % | |
+
+The rest of the 111 minutes: 4.5 minutes of install, pytest, layouts and the
+gate netlist before the sign-off started, the int1 configuration's DRC, LVS and
+extraction (1.4 minutes), and the faults' phase. signoff gives each fault a
+quarter of the cores (two of eight), so the five wake runs of cmfb_ref_20mv ran
+two at a time and its 30 minutes were most of the faults' phase.
+
+**What was cut, and what it saved.** Against run A (115 minutes, 846
+CPU-minutes on the machine of the previous landing):
+- The wake logic left the conversion decks (R21). mod_dc and agree_tr run
+  dsm_core with RQ from a source after 13.9 cycles of reset in place of the
+  chip's 32; int1_step and coef take RUN from sources and start after 10
+  cycles; in dsm_core a mod_dc run costs 0.50-0.60 of the whole dsm's CPU (the
+  comparison below).
+- pd averages over cycles 2-6 in place of 15-20 us: 6 minutes a corner in
+  place of about 15. On one netlist at ff_hot, 85 C, the mean over the first
+  cycles lay within 0.6 % of the mean over 15-20 us (benches/pd.sp).
+- ipd_stretch runs three corners in place of five (a change of the locked limits).
+- Against these, the wake bench grew from 50 to 92 cycles with its new fault at
+  five corners (about 100 minutes together), agree_tr lost device bypass, every
+  drawn block is extracted, and coef runs at a 1 ns step cap
+  (doc/notes/coef-latch-step.md).
+- After run E the wake bench's window was cut from 56 to 48 cycles after RUN
+  (84 cycles in place of 92; cm_at_run 4.43 cycles and the fault 47.46 cycles
+  as before, signoff sim at ss_cold and tt), and pytest runs beside the
+  sign-off in place of before it.
+
+**What remains.** mod_dc and model_agree are half the run. Solver settings do
+not help mod_dc (chgtol, below). model_agree's agree_tr runs 290 cycles of the
+modulator without device bypass at each of five corners, and its figure turns
+on single decisions (doc/notes/model-agree-margin.md), so a shorter or looser
+deck moves the row. The 60 mismatch samples of ota1_dc and the wake bench with
+its fault are the next items. None of these can bring 672 CPU-minutes to the
+200 that two cores give in 100 minutes without dropping a corner, level or
+sample, so the run-budget row stays in signoff/pending.
+
+## Earlier figures: a modulator cycle before the wake split
 
 **Cause.** Device evaluation at every time point. In that run ngspice took
 66,216 time points (334 a cycle) and 285,607 Newton iterations; loading the

@@ -61,7 +61,7 @@ about 5 uV (doc/notes/ota1-noise-resize.md).
 | dac | 60.0 x 28.7 um | 263 fF |
 
 The wiring figures come from the pex check of `signoff run signoff/int1.toml`
-(2026-12-20). The pictures are `doc/*_layout.png`, and `doc/int1_settle.png`
+(2026-12-20, and 2026-12-21 for clkgen and wake after the wake logic left the clock generator). The pictures are `doc/*_layout.png`, and `doc/int1_settle.png`
 shows int1's settling in both phases on the extracted cells.
 
 ## Results

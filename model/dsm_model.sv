@@ -51,6 +51,9 @@ module dsm_model (
   // last decision, none while RUN is low: the latch's clock is held low then
   real v_last = 0.0;
 
+  // int1's gain factor at y1 = 0, where coef measures a1 and b1
+  real g0 = 1.0;
+
   // noise sources
   real white1_sigma = 0.0;
   real white2_sigma = 0.0;
@@ -187,6 +190,8 @@ module dsm_model (
     white2_sigma = $sqrt(OSR) * ota2_thermal_uv * 1.0e-6;
     flicker1_rms = ota1_flicker_uv * 1.0e-6;
     flicker2_rms = ota2_flicker_uv * 1.0e-6;
+
+    if (gain_points > 0) g0 = 1.0 / (1.0 + (1.0 + a1) / ota1_gain(0.0));
   end
 
   // OTA1 gain at an output level, from the ota1_gain table
@@ -237,7 +242,7 @@ module dsm_model (
   // transistors, which hold g already: apply the leak p, and of g only its
   // change from y1 = 0 (g/g0), where coef's int1 works.
   always @(posedge clk) begin
-    real v, gain, p, g, g0, a, step, target, y1_sample, y1_next, y2_next, n1, n2;
+    real v, gain, p, g, a, step, target, y1_sample, y1_next, y2_next, n1, n2;
 
     if (!run) begin
       y1 <= 0.0;
@@ -268,13 +273,11 @@ module dsm_model (
       // Cs1 is the input and the feedback capacitor, so a = a1.
       p = 1.0;
       g = 1.0;
-      g0 = 1.0;
       if (gain_points > 0) begin
         gain = ota1_gain(y1);
         a = a1;
         p = (1.0 + 1.0 / gain) / (1.0 + (1.0 + a) / gain);
         g = 1.0 / (1.0 + (1.0 + a) / gain);
-        g0 = 1.0 / (1.0 + (1.0 + a) / ota1_gain(0.0));
       end
       target = p * y1 + g / g0 * (a1 * (x + n1) - b1 * v * vref_v);
       step = target - y1;

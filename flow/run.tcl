@@ -23,6 +23,13 @@ foreach name {FLOW_HOME PDK_ROOT} {
         fail "$name is not set to a folder"
     }
 }
+
+# Drop a calling make's job flags: the stock flow's Makefile has no rule of
+# its own for 2_1_floorplan.sdc, so under -j it stops at the floorplan.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain env($name)
+}
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file normalize $out]
 set config [file join $root flow config.mk]

@@ -4,12 +4,12 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS_DRAWN := ota1 int1_sc bias clkgen wake dac ota2 int2_sc
+CELLS_DRAWN := ota1 int1_sc bias clkgen wake dac ota2 int2_sc cmp
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
-OWN := $(CELLS_DRAWN:%=build/own/%.spice)
+OWN := $(CELLS_DRAWN:%=build/own/%.spice) build/own/dsm_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run test pytest gains layout own gates signoff pending coef plot plots model-plots sinc3 flow flow-png crossed start-state cmp-offset dec-supply datasheet-plots clean
+.PHONY: run test pytest gains layout own abstract gates signoff pending coef plot plots model-plots sinc3 flow flow-png crossed start-state cmp-offset dec-supply datasheet-plots clean
 
 # main job at typical: the modulator converting a -3 dBFS sine and three DC inputs
 run: layout own gates
@@ -34,7 +34,7 @@ gains:
 
 # drawn cells: one Magic script each; magic exits 0 on a script error, so the
 # GDS is removed first and must exist afterwards
-layout: $(GDS)
+layout: $(GDS) build/gds/dsm_core.gds
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
@@ -45,7 +45,10 @@ build/gds/%.gds: layout/%.tcl
 $(GDS) $(OWN): layout/draw.tcl
 build/gds/ota1.gds build/gds/ota2.gds: layout/ota.tcl
 build/gds/int1_sc.gds build/gds/int2_sc.gds: layout/sc.tcl
-build/gds/clkgen.gds build/gds/wake.gds: layout/logic.tcl
+build/gds/clkgen.gds build/gds/wake.gds build/gds/cmp.gds: layout/logic.tcl
+
+# the assembly: the leaves' GDS, and RUN's drivers from its schematic
+build/gds/dsm_core.gds: $(GDS) cells/dsm_core.spice layout/logic.tcl layout/draw.tcl
 
 # own extraction of the drawn cells, parallel devices merged
 own: $(OWN)
@@ -56,9 +59,16 @@ build/own/%.spice: build/gds/%.gds layout/extract.tcl
 	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
 	test -s $@
 
+# abstract of the assembly: size, pins and obstructions (not committed)
+abstract: build/lef/dsm_core.lef
+
+build/lef/dsm_core.lef: build/gds/dsm_core.gds layout/abstract.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/abstract.tcl < /dev/null
+	test -s $@
+
 # every configuration, whole and side by side (each writes only its own
 # build/signoff/NAME); each log's last line is its verdict
-signoff: layout own gates
+signoff: layout own gates abstract
 	@mkdir -p build
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  ( $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & done; wait
@@ -78,6 +88,7 @@ build/gates/sinc3.spice: rtl/sinc3.sv flow/gates.tcl flow/gates_spice.py
 sinc3:
 	tclsh tb/run.tcl sinc3_tb --out build/tb/sinc3_tb
 	tclsh tb/run.tcl sinc3_reset --out build/tb/sinc3_reset
+	tclsh tb/run.tcl sinc3_start --out build/tb/sinc3_start
 
 flow:
 	tclsh flow/run.tcl --out build/flow
@@ -105,6 +116,8 @@ plots: layout
 	$(PYTHON_EXE) layout/png.py build/gds/dac.gds dac doc/dac_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/ota2.gds ota2 doc/ota2_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/int2_sc.gds int2_sc doc/int2_sc_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/cmp.gds cmp doc/cmp_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/dsm_core.gds dsm_core doc/dsm_core_layout.png --size 1600
 	$(SIGNOFF) sim signoff/int1.toml int1_step --corner tt --out build/signoff/int1.sim.int1_step
 	$(PYTHON) benches/plot_settle.py build/signoff/int1.sim.int1_step doc/int1_settle.png
 

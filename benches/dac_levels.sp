@@ -22,6 +22,9 @@ dac_levels: plate levels in each phase and plate settling of the reference DAC
 .option reltol=1e-5 vntol=1e-8 abstol=1e-13
 .include benches/interface.sp
 
+* Release PD at once: the bias string is open in power-down, and VCM comes from it.
+.param tpd = 0
+
 .param tp0 = 100n
 * clock phases (bench sources standing in for clkgen's drivers)
 VPH1 ph1_s 0 PULSE(0 {vdd} {tp0+2n} 1n 1n {tclk/2-5n} {tclk})

@@ -2,7 +2,7 @@
 .subckt bias VDD VSS PD VREFP VREFN IB1 IB2 VCM VOCM
 *
 * --- Power-down logic: PDB = not PD, static CMOS, no current in either state;
-* minimum sizes, it drives one switch gate.
+* minimum sizes, it drives the gates of XMPPD and the string switch (about 70 fF).
 XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 *
@@ -65,7 +65,15 @@ XRS6 VCM S6 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRS7 S6 VOCM VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRS8 VOCM S8 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRS9 S8 S9 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRS10 S9 VREFN VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRS10 S9 S10 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+* String switch at the VREFN end, off in PD: the string then carries no
+* current and every tap sits at VREFP through it, held, not floating, for the
+* CMFB and DAC switches. An NMOS there has Vgs = VDD - 0.65 V; at the VREFP end
+* an NMOS would have 0.47 V at 1.62 V, and a PMOS 1.15 V, near a pfet_01v8's
+* threshold at ss_cold.
+* LVT against the 0.65 V source bias; 8 x 5/0.15 um, about 100 ohm at ss_hot,
+* puts VCM and VOCM 0.4 and 0.5 mV above their ratios (0.2 mV at tt).
+XMSW S10 PDB VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
 * Tap decoupling: 0.5 pF MIM each (16 x 16 um), see the header for the kick.
 XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCOCM VOCM VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -15,12 +15,14 @@ XIP1 CK CKN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps
 * ---- StrongARM -------------------------------------------------------------
 * Tail switch: W = 4 um at minimum L gives the pair a fast, full Vgs start
 * (tail node near VSS) even at ss_cold, 1.62 V, with the input CM at 0.8 V.
+* Drawn as two 2 um fingers, one each side of the pair.
 XMT NT CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Input pair, separate instances for separate mismatch draws. W*L = 3.2 um2:
 * the kit's Vth mismatch (3.36 mV um per device) gives 3.36*sqrt(2)/sqrt(3.2)
 * = 2.7 mV sigma for the pair, leaving room for the latch's share within 5 mV
 * (a 24-instance mismatch run gave 2.9 mV, see benches/cmp_ofs.sp). About
-* 25 fF of gate a side loads OTA2's output.
+* 25 fF of gate a side loads OTA2's output. Drawn as four 2 um fingers a
+* side, ABBA beside BAAB, so both devices share one centroid.
 XM1 DN INP NT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 DP INN NT VSS sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Cross-coupled NMOS: W = 2 um, a quarter of the pair, so their mismatch,
@@ -73,7 +75,4 @@ XBN2 BA Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XBP1 QB RNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load (estimate): latch outputs to the SR gates, about 2 fF each
-CWOM OM VSS 2f
-CWOP OP VSS 2f
 .ends cmp

@@ -22,11 +22,4 @@ XB1N QBUF Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XB1P QBUF Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XB2N BS QBUF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XB2P BS QBUF VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* Wire loads (estimate) on the long runs between blocks.
-CWY1P Y1P VSS 20f
-CWY1N Y1N VSS 20f
-CWY2P Y2P VSS 10f
-CWY2N Y2N VSS 10f
-CWQ Q VSS 10f
 .ends dsm_core

@@ -12,7 +12,7 @@ array set size {
     XMSP1  {w 0.55 l 20}    XMSP2  {w 0.55 l 20}
     XMSD   {w 2    l 1}     XMSI   {w 1    l 1}
     XMSX   {w 0.5  l 0.15}  XMNI   {w 0.5  l 0.15}  XMNPD  {w 1    l 0.15}
-    XMPI   {w 1    l 0.15}  XMPPD  {w 1    l 0.15}
+    XMPI   {w 1    l 0.15}  XMPPD  {w 1    l 0.15}  XMSW   {w 5    l 0.15 m 8}
     XRB    {w 1.41 l 105}
     XRS    {w 1.41 l 20.5}
     XCCM   {w 16   l 16}    XCOCM  {w 16   l 16}
@@ -28,7 +28,7 @@ array set net {
     XMSP1 {XS PD VDD}     XMSP2 {X PD XS}
     XMSD  {X NG VSS}      XMSI  {PG X NG}
     XMSX  {X PD VSS}      XMNI  {PDB PD VSS}    XMNPD {NG PD VSS}
-    XMPI  {PDB PD VDD}    XMPPD {PG PDB VDD}
+    XMPI  {PDB PD VDD}    XMPPD {PG PDB VDD}    XMSW  {S10 PDB VREFN}
     XRB   {VSS NR}
     XCCM  {VCM VSS}       XCOCM {VOCM VSS}
 }
@@ -38,7 +38,7 @@ set ports {VDD VSS PD VREFP VREFN IB1 IB2 VCM VOCM}
 # joined head to head, so every unit has two equal heads
 set string {
     {VSS VSS} {VREFP S1} {S2 S1} {S2 S3} {S4 S3} {S4 VCM}
-    {S6 VCM} {S6 VOCM} {S8 VOCM} {S8 S9} {VREFN S9} {VSS VSS}
+    {S6 VCM} {S6 VOCM} {S8 VOCM} {S8 S9} {S10 S9} {VSS VSS}
 }
 
 # RB folded into five legs, to the height of the string
@@ -50,17 +50,21 @@ set spine_pitch 0.8
 set channel_margin 0.5
 
 # generators of each kind of device
-array set generator {n nfet_01v8 p pfet_01v8 plvt pfet_01v8_lvt}
+array set generator {n nfet_01v8 nlvt nfet_01v8_lvt p pfet_01v8 plvt pfet_01v8_lvt}
 
 # rows, bottom to top: tap kind, gap between islands (um), then islands
 # Put MN1 between the halves of MN2, so that their centroids coincide. Put the
 # mirror units in two rows, each output's four units on the corners of a
 # rectangle about the middle and MP3 over MP4 in the middle. Close each end of
-# a unit row with a dummy. Keep the capacitors 2 um apart (capm.11).
+# a unit row with a dummy. Put the string switch, the one LVT NMOS, at the end
+# of the NMOS row, a finger an island (the generator spaces fingers of
+# L = 0.15 um wider than mos_terms takes). Keep the capacitors 2 um apart (capm.11).
 set rows {
     {p 0.8 {string} {rb XRB}}
     {p 0.8 {mos n NDUM} {mos n XMN2A} {mos n XMN2B} {mos n XMN1} {mos n XMN2C} {mos n XMN2D} {mos n NDUM}
-       {mos n XMSD} {mos n XMSI} {mos n XMNPD} {mos n XMSX} {mos n XMNI}}
+       {mos n XMSD} {mos n XMSI} {mos n XMNPD} {mos n XMSX} {mos n XMNI}
+       {mos nlvt XMSW} {mos nlvt XMSW} {mos nlvt XMSW} {mos nlvt XMSW}
+       {mos nlvt XMSW} {mos nlvt XMSW} {mos nlvt XMSW} {mos nlvt XMSW}}
     {n 0.8 {mos plvt PDUM} {mos plvt XMO1A} {mos plvt XMO2A} {mos plvt XMP3} {mos plvt XMO1B} {mos plvt XMO2B} {mos plvt PDUM}}
     {n 0.8 {mos plvt PDUM} {mos plvt XMO2C} {mos plvt XMO1C} {mos plvt XMP4} {mos plvt XMO2D} {mos plvt XMO1D} {mos plvt PDUM}}
     {n 0.8 {mos p {XMSP1 XMSP2}} {mos p XMPI} {mos p XMPPD}}
@@ -74,6 +78,12 @@ internal_grid
 
 proc param {device key} {
     return [dict get $::size($device) $key]
+}
+
+# units of a device (m, one finger each), 1 where the size has none
+proc units {device} {
+    if {[dict exists $::size($device) m]} {return [param $device m]}
+    return 1
 }
 
 # island cells: geometry, terminals and extra paint, relative to the cell origin
@@ -165,10 +175,10 @@ foreach row $rows {
 }
 puts "bias: drew $cell_count device cells"
 
-# check that every device is drawn once
+# check that every device is drawn once, a finger a unit
 foreach device [array names net] {
     set count [llength [lsearch -all $drawn $device]]
-    if {$device ni {NDUM PDUM} && $count != 1} {
+    if {$device ni {NDUM PDUM} && $count != [units $device]} {
         fail "bias: $device drawn $count times"
     }
 }

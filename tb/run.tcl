@@ -3,6 +3,7 @@
 set benches {
     sinc3_tb    {figure failures        sources {rtl/sinc3.sv model/dsm_model.sv tb/sinc3_tb.sv}}
     sinc3_reset {figure unknown_outputs sources {rtl/sinc3.sv tb/sinc3_reset.sv}}
+    sinc3_start {figure failures        sources {rtl/sinc3.sv tb/sinc3_start.sv}}
 }
 
 proc fail {message} {
@@ -11,7 +12,7 @@ proc fail {message} {
 }
 
 # arguments
-set usage "usage: tclsh tb/run.tcl sinc3_tb|sinc3_reset ?--out DIR?"
+set usage "usage: tclsh tb/run.tcl sinc3_tb|sinc3_reset|sinc3_start ?--out DIR?"
 if {[llength $argv] ni {1 3}} { fail $usage }
 set bench [lindex $argv 0]
 if {![dict exists $benches $bench]} { fail $usage }

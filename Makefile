@@ -25,7 +25,8 @@ test: gains
 	$(MAKE) -j2 pytest signoff
 	$(MAKE) pending
 
-pytest:
+# the datasheet's pin table is checked against the LEF, so build it first
+pytest: abstract
 	$(PYTHON) -m pytest -q tests
 
 gains:

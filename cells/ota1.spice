@@ -22,9 +22,10 @@ XRN rn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80
 * vbcm: balanced sink gate, a source unit less a tail unit into a cascoded sink unit
 XMPB4 pb4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPBC4 vbcm vbpc pb4 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-* tail replica 3.8/1, not 4/1: its drain sits at vbcm (0.79 V) against the tail's
-* 0.41 V, and at L = 1 um that adds 5 %, which put the output CM 6.6-7.1 mV high
-XMNTR vbcm IB VSS VSS sky130_fd_pr__nfet_01v8 w=3.8 l=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+* tail replica 3.9/1, not 4/1: its drain sits at vbcm (0.79 V) against the tail's
+* 0.41 V, and at L = 1 um that adds 5 %, which put the output CM 6.6-7.1 mV high;
+* at 3.8/1 the drawn assembly's CM sat 9 mV low at ff_hot
+XMNTR vbcm IB VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=1 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XMNCR vbcm vbnc sr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNSR sr vbcm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

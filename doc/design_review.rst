@@ -2,11 +2,11 @@ docsdm design review
 ====================
 
 This table holds every failing case found in the reviews of the plan (R1-R20),
-of the first landing (S1-S3) and of the drawn core, the model and the
-decimator (R21-R31). For each it gives the severity, the fix or
+of the first landing (S1-S3), of the drawn core, the model and the
+decimator (R21-R31), and of the drawn modulator (R32-R33). For each it gives the severity, the fix or
 the reason for none, the test or run that covers it, and what that run gave.
-"Schematic" means the transistor-level SPICE of ``cells/`` with estimated wire
-loads. "Extracted" means the capacitance-only netlist that ``signoff extract``
+"Schematic" means the transistor-level SPICE of ``cells/`` (with estimated wire
+loads until run G, none since). "Extracted" means the capacitance-only netlist that ``signoff extract``
 makes from the drawn cells, or the project's own (``layout/extract.tcl``, the
 same with parallel fingers merged), which the signoff accepts in its place. A
 part that is not built yet is named as such, and its row in ``signoff/pending``
@@ -153,25 +153,25 @@ keeps it open.
      - high
      - agree_tr runs without device bypass (a paired run at ss_hot parted at cycle 39, peaks 14.7 % apart); peak.py samples x before PH1E falls and counts the first cycle; the model no longer applies the finite-gain factor twice, signs the trip point and takes the comparator's hysteresis; int1's offset from coef was tried and rejected (doc/notes/model-agree-margin.md)
      - model_agree at every corner; stretch row model_agree_goal (5 %); tests in tests/test_model_loop.py and tests/test_peak.py
-     - model_agree 4.00 % tt, 4.50 % ss_cold, 9.90 % ss_hot, 2.96 % ff_cold, 8.88 % ff_hot (run E, model and extracted): met, but with 0.1 point of margin at ss_hot; model_agree_goal is missed at ss_hot and ff_hot and stays in signoff/pending with the attempts in the note; the figure turns on single decisions, since the loops' peaks differ by up to 13 % once one decision falls a cycle apart
+     - model_agree 4.00 % tt, 4.50 % ss_cold, 9.90 % ss_hot, 2.96 % ff_cold, 8.88 % ff_hot (run E, model and extracted): met, but with 0.1 point of margin at ss_hot; model_agree_goal is missed at ss_hot and ff_hot and stays in signoff/pending with the attempts in the note; the figure turns on single decisions, since the loops' peaks differ by up to 13 % once one decision falls a cycle apart; on the extracted assembly (run G) it read 4.01, 4.44, 0.23, 2.66 and 1.18 % (tt, ss_cold, ss_hot, ff_cold, ff_hot), so model_agree_goal was met by chance; the model alone, run on 100 input phases a fraction of a cycle apart, gives peaks with a 5.3 % spread, and 20 % of pairs of such equally valid runs differ by more than 10 % (doc/notes/model-agree-margin.md)
    * - R23
      - the decimator's outputs float in power-down
      - high
-     - waits for the next issue of work (isolation gates on RUN at the decimator's outputs)
-     - none yet
-     - open
+     - isolation gates in cells/dec.spice on the always-on VDD, one per output (NAND2 of the output and RUN, then an inverter, HVT PMOS), force DOUT and DVALID low while RUN is low; with RUN low the NAND's series NMOS is off, so a floating input draws no crowbar current (doc/notes/dec-output-isolation.md)
+     - pd prints dout_pd_mv and a receiving inverter's current with 10 Mohm from a supply on every output; project row dout_pd (at most 100 mV at 85 C, tt, ss_hot, ff_hot); tests/test_pd_bench.py
+     - dout_pd at most 0.60 mV (ss_hot), ipd_stretch 0.731 uA at ff_hot with the 17 gates (run G, extracted, gates on the kit's cell SPICE); tests/test_pd_bench.py passes (10 cases)
    * - R24
      - the VCM/VOCM string draws about 11 uA from the references in power-down
      - medium
-     - waits for the next issue of work (a switch that opens the string in PD)
-     - pd prints iref_pd_ua
-     - pd prints iref_pd_ua: 9.68 uA at tt, 8.58 uA at ss_hot and 11.26 uA at ff_hot, 85 C, beside ipd_ua 0.423, 0.346 and 0.729 uA (run E, extracted)
+     - an LVT NMOS switch (eight 5/0.15 um units, gate PDB) at the string's VREFN end opens it in PD; the taps then sit at VREFP through the units above them, held, not floating; the bias cell is redrawn with it (doc/notes/bias-string-pd.md)
+     - pd prints iref_pd_ua (VREFP's and VREFN's currents apart); project row iref_pd (at most 0.1 uA at 85 C, tt, ss_hot, ff_hot); startup and cm_at_run at every corner
+     - iref_pd 0.0083 uA at most (ff_hot; 9.7-11.3 uA before, run E), startup 1.19 us at most (ss_cold), VCM and VOCM within 0.5 mV of their taps' values while converting (run G, extracted); cm_at_run misses at ff_hot in run G for another cause (R32); the crossed corners read 9.5-27.5 pA from the references in PD (doc/notes/crossed-corners.md)
    * - R25
      - ota2, int2_sc, clkgen and dac drawn but simulated as schematics in docsdm
      - high
      - every drawn block (ota1, int1_sc, bias, ota2, int2_sc, dac, clkgen, wake) has its layout key in signoff/docsdm.toml; the two faults in drawn cells (cd2_no_phase1_level, cd2_one_unit) now patch the schematic and the Magic script alike and rebuild the cell
      - the sign-off's table: a row whose bench holds only drawn cells reads "met"
-     - in run E every row whose bench holds only drawn cells reads "met" (ota1_gain, ota1_gain_mc, int1_settle, ota1_pm, ota1_cm_pm, bias_start, ota1_offset, power_on_reset, wake_cycles, nonoverlap, early_edge); a row whose bench also holds the comparator, or tg switches standing for a network, reads "met on the schematic"; the faults in drawn cells were caught on the rebuilt layouts: coef_exact 16.58 % (cd2_no_phase1_level), sndr 48.07 dB at ss_cold and 49.00 dB at ss_hot (cd2_one_unit)
+     - in run E every row whose bench holds only drawn cells reads "met"; since run G the comparator and the assembly dsm_core are drawn too, every deck that holds dsm_core simulates it extracted whole, and the joining-wire estimates are gone; only rows whose bench holds the schematic tg or the decimator's gates read "met on the schematic" (ipd_stretch, model_agree_goal); the faults in drawn cells were caught on the rebuilt layouts: coef_exact 7.35 % (cd2_no_phase1_level), sndr 48.07 dB at ss_cold and 49.00 dB at ss_hot (cd2_one_unit) (run G)
    * - R26
      - a plot says "schematic" of an extracted run
      - low
@@ -181,9 +181,9 @@ keeps it open.
    * - R27
      - cm_at_run cannot fail: the deck ended 15.5 cycles after RUN, and OTA1's output CM sat 10-12 mV above VOCM
      - high
-     - the wake bench runs 48 cycles past RUN (56 in run E), prints about 47.5 (55.5) if a CM is still out at its end, the steady CM error of each OTA over the last 8 cycles and VCM's and VOCM's error before RUN; OTA1's tail replica is 3.8/1 (doc/notes/ota1-cm-replica.md); planted fault cmfb_ref_20mv
+     - the wake bench runs 48 cycles past RUN (56 in run E), prints about 47.5 (55.5) if a CM is still out at its end, the steady CM error of each OTA over the last 8 cycles and VCM's and VOCM's error before RUN; OTA1's tail replica is 3.8/1 (doc/notes/ota1-cm-replica.md); planted fault cmfb_ref_20mv until run F; since the assembly is extracted a schematic offset no longer reaches the wake bench, so the fault is cmfb_ref_on_vcm, OTA1's CM reference strapped to VCM in the schematic and the assembly alike
      - row cm_at_run at every corner; tests/test_wake_bench.py; the fault in the sign-off
-     - cm_at_run 3.4-4.4 cycles at the five corners; OTA1's steady CM error 2.1-7.0 mV and OTA2's 3.9-4.7 mV; VCM 6.9-15.7 mV and VOCM 11.8-22.3 mV above their design values half a cycle before RUN (run E, extracted); the fault read 55.43-55.47 cycles at all five corners in run E, and 47.46 cycles at tt with the 48-cycle window (signoff sim of a patched copy); with that window cm_at_run read 4.43 cycles at ss_cold (signoff sim); tests/test_wake_bench.py passes
+     - cm_at_run 3.4-4.4 cycles at the five corners; OTA1's steady CM error 2.1-7.0 mV and OTA2's 3.9-4.7 mV; VCM 6.9-15.7 mV and VOCM 11.8-22.3 mV above their design values half a cycle before RUN (run E, extracted); the fault read 55.43-55.47 cycles at all five corners in run E, and 47.46 cycles at tt with the 48-cycle window (signoff sim of a patched copy); with that window cm_at_run read 4.43 cycles at ss_cold (signoff sim); tests/test_wake_bench.py passes; cmfb_ref_on_vcm read 47.45 cycles at tt, OTA1's CM 102 mV from VOCM (signoff sim of a patched copy); in run G cm_at_run itself misses at ff_hot (R32), so the sign-off could not judge the fault there
    * - R28
      - the run budget's arithmetic: the runs that R21 leaves alone are already more than the budget
      - high
@@ -193,9 +193,9 @@ keeps it open.
    * - R29
      - isolation keyed to PD would open while the decimator's supply ramps
      - high
-     - waits for the next issue of work (isolation on RUN)
-     - none yet
-     - open
+     - the isolation of R23 follows RUN, not PD
+     - pd releases PD 20 ns before a CLK rise and prints dout_wake_mv, the outputs' worst level from then until RUN; project row dout_wake (at most 100 mV); Icarus case tb/sinc3_start.sv starts the decimator from X with no clock edge
+     - dout_wake at most 1.61 mV (ss_hot, run G, extracted); without the gates all 17 raw outputs sat at 1.81 V at the first CLK edge after PD's release (plain ngspice rerun of pd at tt); sinc3_start 0 failures (run G, RTL)
    * - R30
      - a solver setting accepted at three corners runs at five
      - medium

@@ -7,7 +7,7 @@ array set size {
     XMN0   {w 4    l 1    m 4}
     XMNB1  {w 4    l 1    m 2}
     XMNB2  {w 4    l 1    m 2}
-    XMNTR  {w 3.8  l 1    m 1}
+    XMNTR  {w 3.9  l 1    m 1}
     XMNT   {w 4    l 1    m 16}
     XMNSP  {w 2    l 6    m 8}
     XMNSN  {w 2    l 6    m 8}

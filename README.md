@@ -16,8 +16,13 @@ at the slow corner down to 1.62 V.
                └──── dac ◄─┴───────────────┘  (1-bit reference DAC on Cs1 and Cd2)
  CLK ──► clkgen: PH1, PH2, early PH1E/PH2E, complements, comparator clock (gated by PD)
  CLK, PD ──► wake: power-on reset, PD synchroniser, wake counter → RQ → RUN's drivers → RUN
- PD  ──► bias: IB1, IB2 (constant-gm, start-up), VCM and VOCM from the references
+ PD  ──► bias: IB1, IB2 (constant-gm, start-up), VCM and VOCM from the references (string open in PD)
  dsm_core: every block but wake, with RUN's drivers and the BS buffer; dsm = dsm_core + wake
+ dec: sinc3's gates behind a supply header, outputs held low by isolation gates while RUN is low
+
+ drawn [D], routed [R]: int1_sc, ota1, int2_sc, ota2, cmp, dac, clkgen, bias [D], assembled
+ in dsm_core [D] with RUN's drivers and the BS buffer; wake [D]; sinc3 [R]; dec's header and
+ isolation gates are transistor-level SPICE only
 ```
 
 The loop has two delaying integrators with 1-bit feedback to both, STF = z^-2 and
@@ -30,10 +35,14 @@ a = b = 0.5 gives 0.76 V and 0.68 V, beyond the +-0.4 V in which the OTAs are
 linear at 1.62 V. `python3 design/gains.py --check` reads the unit counts from
 the netlists and fails unless both transfers are exactly the targets.
 
-Every block of the modulator except the comparator is drawn: each has a Magic
-script in `layout/` that places the kit's device generators and wires them
-directly (`make layout` writes the GDS files into `build/gds/`, `make own` the
-project's own extraction into `build/own/`). The capacitor arrays of int1_sc and
+Every block of the modulator is drawn: each has a Magic script in `layout/` that
+places the kit's device generators and wires them directly (`make layout`
+writes the GDS files into `build/gds/`, `make own` the project's own extraction
+into `build/own/`). `layout/dsm_core.tcl` places the drawn leaves as instances
+and wires them into the assembly dsm_core, with supply rings, y1 and y2 as
+symmetric pairs under the row and the phase lines above it, shielded where they
+pass the summing nodes; `make abstract` writes its LEF (the pin table is in the
+datasheet). The capacitor arrays of int1_sc and
 int2_sc are common-centroid with dummy rings, and the OTAs' input pairs are
 common-centroid quads. `layout/extract.tcl` is Magic's extraction with parallel
 fingers merged into one device each and dummies dropped; signoff accepts it
@@ -42,10 +51,10 @@ and ota1_dc runs about three times faster on it than on the finger-by-finger
 netlist
 (doc/notes/own-extraction.md). `signoff/int1.toml` signs off the drawn cells:
 DRC, LVS and extraction of each, and ota1_dc and int1_step with every block they
-hold extracted. `signoff/docsdm.toml` simulates every drawn block from its
-extraction and only the comparator (and the wiring between the blocks, which
-is still an estimate in `cells/int1.spice`, `int2.spice` and `dsm_core.spice`)
-from its schematic. OTA1 was resized for noise
+hold extracted, and dsm_core's LEF. `signoff/docsdm.toml` simulates every deck
+that holds dsm_core (or dsm) on the whole extracted assembly, and every deck
+that holds a leaf alone on that leaf's extraction; no wire is estimated. OTA1
+was resized for noise
 before it was drawn: its input pair is 240/2 um, so its 1/f noise in band is
 about 5 uV (doc/notes/ota1-noise-resize.md).
 
@@ -55,13 +64,16 @@ about 5 uV (doc/notes/ota1-noise-resize.md).
 | int1_sc | 169.0 x 177.1 um | 1414 fF |
 | ota2 | 72.8 x 163.5 um | 954 fF |
 | int2_sc | 104.4 x 111.9 um | 761 fF |
-| bias | 56.5 x 103.1 um | 428 fF |
+| bias | 57.3 x 105.8 um | 467 fF |
 | clkgen | 83.3 x 44.7 um | 428 fF |
 | wake | 127.7 x 93.8 um | 1243 fF |
 | dac | 60.0 x 28.7 um | 263 fF |
+| cmp | 26.0 x 38.8 um | 150 fF |
+| dsm_core (assembly, leaves included) | 673.8 x 230.5 um | 7858 fF |
 
 The wiring figures come from the pex check of `signoff run signoff/int1.toml`
-(2026-12-20, and 2026-12-21 for clkgen and wake after the wake logic left the clock generator). The pictures are `doc/*_layout.png`, and `doc/int1_settle.png`
+(2026-12-20; 2026-12-21 for clkgen and wake after the wake logic left the clock
+generator, and run G for bias with its string switch, cmp and dsm_core). The pictures are `doc/*_layout.png`, and `doc/int1_settle.png`
 shows int1's settling in both phases on the extracted cells.
 
 ## Results
@@ -101,7 +113,7 @@ model_agree compares the model with the transistor modulator.
 | cm_at_run | <= 32 cycles | 4.4 cycles (ss_cold); OTA1's steady CM error at most 7.0 mV | extracted | docsdm | E |
 | sinc3_bench, sinc3_reset | 0; 0 | 0 failures; 0 unknown outputs | RTL (Icarus) | docsdm | E |
 | sinc3_route, sinc3_setup, sinc3_hold | 0; >= 0 ns; >= 0 ns | 0 violations; 299.35 ns; 0.092 ns (fast Liberty) | routed (OpenROAD flow, sky130hd) | docsdm | E |
-| cmp_offset (outside CI) | sigma <= 5 mV, 30 samples at tt | 2.33 mV | schematic | outside | C |
+| cmp_offset (outside CI) | sigma <= 5 mV, 30 samples at tt | 3.69 mV | extracted | outside | C |
 | decimator on its header, converting (outside CI) | - | 3.4 uA mean, VDDD droop 95 mV at ss_cold | gates on the kit's cell SPICE | outside | D |
 
 Planted faults, each caught in run E: ci1_plates_crossed (int1: LVS),
@@ -115,7 +127,7 @@ extraction in the planted copy.
 | run | what |
 |---|---|
 | E | `.ci/run` on a clean clone of commit 2e088a7 (`make test`) with the locked files beside it: signoff/int1.toml SIGNOFF PASS; signoff/docsdm.toml SIGNOFF PASS (28 of 28 spec items, 4 of 4 faults, 79 minutes of spec and 30 of faults); 672 CPU-minutes in all |
-| C | `make cmp-offset` (signoff/outside/outside.toml) |
+| C | `make cmp-offset` (signoff/outside/outside.toml) on the drawn comparator, 2026-12-21 (2.33 mV on its schematic before) |
 | D | `make dec-supply` (signoff/outside/outside.toml) at ss_cold |
 
 model_agree holds at every corner but its margin is chance: while the two loops

@@ -13,13 +13,39 @@ gives you the 1-bit stream and the decimated words.
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V |
 | INP, INN | analog in | differential input x = INP - INN, common mode 0.9 V; full scale (FS) +-0.5 V = +-(VREFP - VREFN) |
-| VREFP, VREFN | analog in | references, 1.15 V and 0.65 V; they also feed the VCM/VOCM string (about 11 uA, on in power-down) |
+| VREFP, VREFN | analog in | references, 1.15 V and 0.65 V; they also feed the VCM/VOCM string (about 11 uA while converting, open in power-down) |
 | CLK | digital in | 2.56 MHz, 50 % |
-| PD | digital in | high: power-down; the decimator's supply is cut |
+| PD | digital in | high: power-down; the bias string opens and the decimator's supply is cut |
 | RUN | digital out | high: conversion valid; rises on the 32nd CLK rising edge after PD falls (7-20 ns after that edge), and not before the power-on reset ends |
 | BS | digital out | the 1-bit stream, 1 for v = +1; drives 1 pF |
-| DOUT[15:0] | digital out | decimated word, two's complement, held for 128 clock cycles |
-| DVALID | digital out | high for one clock cycle when a new valid word is on DOUT |
+| DOUT[15:0] | digital out | decimated word, two's complement, held for 128 clock cycles; driven low while RUN is low |
+| DVALID | digital out | high for one clock cycle when a new valid word is on DOUT; driven low while RUN is low |
+
+## Macro
+
+The drawn macro is `dsm_core`: the modulator with its bias, clock phases, RUN's
+drivers and the BS buffer. The wake cell (`wake`, drawn apart) and the
+decimator (routed by the stock OpenROAD flow) are placed beside it. `make
+abstract` writes its LEF (build/lef/dsm_core.lef) from the drawn GDS: the
+macro's size, each pin on its metal, and the rest of every layer as an
+obstruction. The macro measures 673.75 x 230.53 um. Positions are the centres
+of the pins' rectangles, with the macro's lower-left corner at 0, 0. VDD and VSS
+are the top sides of the supply rings (VDD inside VSS), and the signal pins are
+0.4 um metal3 stubs at the lower and upper edges.
+
+| pin | layer | x (um) | y (um) | direction | function |
+|---|---|---|---|---|---|
+| VDD | met4 | 336.88 | 226.53 | inout | supply |
+| VSS | met4 | 336.88 | 229.53 | inout | ground |
+| INP | met3 | 244.67 | 3.42 | input | analog input, positive side |
+| INN | met3 | 304.67 | 3.42 | input | analog input, negative side |
+| VREFP | met3 | 380.22 | 4.42 | input | positive reference (bias string and DAC) |
+| VREFN | met3 | 385.22 | 3.92 | input | negative reference |
+| CLK | met3 | 15.10 | 225.35 | input | 2.56 MHz clock to the phase generators |
+| PD | met3 | 8.20 | 225.75 | input | power-down, to the bias and the clock gate |
+| RQ | met3 | 395.48 | 226.15 | input | run request from the wake cell |
+| BS | met3 | 401.08 | 226.55 | output | bitstream, buffered for 1 pF |
+| RUN | met3 | 450.29 | 223.35 | output | conversion valid, to the decimator and its isolation gates |
 
 ## Operating conditions
 
@@ -53,10 +79,11 @@ gives you the 1-bit stream and the decimated words.
    bias of -0.5 LSB). The word's group delay is 3 x 127 / 2 = 190.5 cycles
    (74 us).
 6. Raise PD to stop. RUN falls, the decimator is reset and its supply is cut by a
-   header, so DOUT and DVALID fall to near VSS and are not driven; BS is not
-   defined in power-down. A
-   PD pulse mid-stream restarts the sequence from step 2: again three fill
-   words before DVALID.
+   header. Isolation gates on the always-on supply hold DOUT and DVALID low
+   whenever RUN is low: in power-down, and after a wake until RUN rises, while
+   the decimator's flip-flops still hold their power-up state. BS is not
+   defined in power-down. A PD pulse mid-stream restarts the sequence from
+   step 2: again three fill words before DVALID.
 
 ## The decimator's response
 
@@ -142,8 +169,9 @@ The converter's offset is mostly OTA1's input offset: the comparator's offset
 is suppressed by the two integrators ahead of it. OTA1's offset is at most
 2.10 mV (row ota1_offset: 3 sigma about the mean of 30 mismatch samples at tt,
 extracted).
-The comparator's own offset has a sigma of 2.33 mV over 30 samples at tt
-(`make cmp-offset`, schematic). No trim is provided; calibrate the offset out
+The comparator's own offset has a sigma of 3.69 mV over 30 samples at tt
+(`make cmp-offset` on the drawn comparator, extracted, 2026-12-21; its
+schematic read 2.33 mV). No trim is provided; calibrate the offset out
 in your firmware if you need it below these figures.
 
 ## Power

@@ -43,8 +43,44 @@ over about 0.75 mV around the trip point, and cmp_ofs's hyst_mv moved between
 -1.25 and +0.75 mV when unrelated wiring capacitors were removed. A scratch
 deck (not in the project) with cmp_ofs's conditions set the previous decision
 with a +-5 mV cycle before each test cycle and stepped the input by 0.05 mV.
-With `reltol=1e-4` the drawn cell tripped at +0.175 mV after a 1 and after a
-0, and the schematic at +0.05 mV, both cleanly. At the default tolerance the
-schematic still tripped cleanly, but the extracted cell alternated over
-0.6 mV even with all its wiring removed. A hyst_mv of cmp_ofs on an extracted
-cell is therefore at the bench's numerical resolution.
+With `reltol=1e-4` the drawn cell tripped cleanly at +0.175 mV after a 1 and
+after a 0, and the schematic within 0.1 mV of zero. At the default tolerance
+the schematic still tripped cleanly, but the extracted cell alternated over
+0.6 mV even with all its wiring removed. A figure of cmp_ofs on an extracted
+cell is therefore uncertain by some tenths of a millivolt, its hyst_mv most
+of all.
+
+## Figures of the drawn cell
+
+The cell measures 26.0 x 38.7 um (1,008.7 um2 in the lvs check). In `signoff
+run signoff/int1.toml --only drc,lvs,pex` both DRC decks found no violation,
+LVS matched 35 devices and 8 ports, and the extracted wiring totals 149.8 fF.
+From layout/extract.tcl, each net's wiring to all others:
+
+| net | OM / OP | DN / DP | INP / INN | NT | CK |
+|---|---|---|---|---|---|
+| wiring (fF) | 11.49 / 11.45 | 7.19 / 7.14 | 3.20 / 3.11 | 7.54 | 14.08 |
+
+cmp_res ran with `signoff sim signoff/docsdm.toml cmp_res --corner C` at tt,
+ss_cold and ff_hot, the cell extracted, and on a scratch copy of
+signoff/docsdm.toml without cmp's layout key for the schematic, which no
+longer carries the 2 fF wire estimates on OM and OP (runs
+build/signoff/h_cmp.cmp_res*):
+
+| corner | t_res_ns extracted | t_res_ns schematic | idd_ua extracted | idd_ua schematic |
+|---|---|---|---|---|
+| tt | 2.150 | 1.092 | 0.844 | 0.453 |
+| ss_cold | 4.033 | 1.788 | 0.734 | 0.389 |
+| ff_hot | 1.487 | 0.769 | 0.998 | 0.549 |
+
+The drawn cell takes about twice as long to resolve. OM and OP each carry
+11.5 fF of wiring, 2.7 fF of it between them, where the schematic had an
+estimate of 2 fF. The supply current nearly doubles, and CK alone carries
+14.1 fF of wiring that is charged every cycle.
+
+`make cmp-offset` (30 mismatch samples at tt, cell extracted) gave a sigma of
+3.69 mV against the limit of 5 mV. The same run with `--schematic` gave
+2.33 mV, and a scratch schematic whose pair and tail are written as the
+extraction writes them (2 um fingers with mult and m) gave 2.67 mV. The kit's
+Vth mismatch grows for narrow fingers. The rest comes with the extracted
+netlist's wiring and junction areas, and no run split it between the two.

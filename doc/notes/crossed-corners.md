@@ -76,3 +76,27 @@ the ramp, dipped back across it. The bench now takes POR's last fall
 figures of ff_rc_high equal those of the locked corner ff_cold in the phase
 bench, because the extracted wiring capacitance does not move with the
 corner's cap setting and clkgen has no resistor.
+
+## Comparator drawn, bias with its string switch (2026-12-21)
+
+After the comparator was drawn and the bias cell got the switch that opens
+its VCM/VOCM string in power-down, cmp_res, startup and bias_dc ran again at
+the five crossed corners with both cells extracted by layout/extract.tcl (the
+benches hold no other drawn cell). The runs were `signoff sim
+signoff/outside/outside.toml cmp_res startup bias_dc --corner
+ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high` into
+build/signoff/g.crossed.
+
+| figure, bench | ss_cold_hv | ff_hot_lv | ff_cold_lv | ss_rc_low | ff_rc_high | limit |
+|---|---|---|---|---|---|---|
+| resolve 1 mV (ns), cmp_res | 2.84 | 1.97 | 2.50 | 2.86 | 1.73 | 20 |
+| start (us), startup | 0.66 | 0.88 | 0.97 | 0.98 | 0.62 | 10 |
+| IB1 (uA), bias_dc | 7.39 | 13.35 | 9.82 | 13.48 | 7.39 | 0.6x to 1.6x of 10 |
+| VCM / VOCM (V), bias_dc | 0.900 / 0.800 | 0.900 / 0.800 | 0.900 / 0.800 | 0.900 / 0.801 | 0.900 / 0.800 | 0.9 / 0.8 |
+| reference current in power-down (pA), bias_dc | 9.5 | 27.1 | 9.5 | 27.5 | 9.5 | - |
+| supply current in power-down (nA), bias_dc | 0.05 | 33.3 | 0.06 | 1.11 | 0.11 | - |
+
+Every row held. The drawn comparator resolves 1.2 to 1.9 times slower than
+its schematic did at these corners (the wiring on its inner nodes), still
+within a tenth of the limit. The string switch takes the current from the
+references in power-down from 9-11 uA to tens of pA.

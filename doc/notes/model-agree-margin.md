@@ -106,3 +106,26 @@ step over all 288 cycles needs a1 - b1 to a few 1e-6: with the loop's own
 coefficients, fitted from its record, they stay in step until cycle 194 at tt
 and agree within 0.4 %. That needs a longer coef. The whole run's figures are in
 the README (run E).
+
+## How much of the figure is chance
+
+The model alone shows the spread of the figure that two equally valid runs
+give. The model at the design coefficients (tests/cases/model_params_example.txt)
+ran 100 times on the -3 dBFS sine at fs/256, each with the sine's phase moved by
+a random fraction of a sample (uniform in +-0.5 of a cycle), noise off, and the
+peak of |y1| over cycles 32-287 taken as peak.py takes it. The peaks had a mean
+of 0.268 V and a spread (one sigma) of 5.3 %, between 0.235 and 0.295 V; they
+fall into a few clusters, as whole patterns of decisions change. Of all pairs of
+these runs, 20.5 % differ by more than 10 % and 53 % by more than 5 %. A 1.5 kHz
+sine with its crest in the middle of the window gave a spread of 4.0 % with
+7.6 % of pairs more than 10 % apart, and a DC input at -3 dBFS 4.8 % with 14 %,
+so no input in the band takes the spread away. The transistor record is one such run, so even a model that predicts the
+mean peak exactly fails the 10 % limit on some records, and the 5 % goal on
+about half of them.
+
+On the extracted assembly (run G) model_agree read 4.01 % at tt, 4.44 % at
+ss_cold, 0.23 % at ss_hot, 2.66 % at ff_cold and 1.18 % at ff_hot, and so met
+model_agree_goal at every corner. That is one draw. The row is kept as the
+specification writes it; comparing the transistor peak with the spread of the
+model's peaks, or taking both over longer records, would be a change of the
+row for its owner to decide.

@@ -9,7 +9,7 @@ bias_dc: currents, reference taps, tap kicks and power-down of the bias cell
 *  17 us  the same kick on VOCM.
 *  18 us  the IB2 source steps to 0.8 V (the high end): IB2 read at 19 us.
 *  20 us  PD rises; at 35 us the VDD current (leakage) and the references'
-*         current (the string stays on) are read.
+*         current (the string's switch open) are read.
 * Prints ib1_ua, ib2_lo_ua, ib2_hi_ua, ib_comp_pct (IB2 change from 0.5 to
 * 0.8 V), idd_ua (all of VDD, outputs included), icore_ua (idd less IB1 and
 * IB2), iref_ua, vcm_v, vocm_v, vcm_kick_mv, vcm_settle_ns, vocm_kick_mv,

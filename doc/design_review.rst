@@ -208,6 +208,18 @@ keeps it open.
      - RUN's drivers sit in dsm_core and only RQ comes from a source, 10 ns after CLK's rising edge; mod_dc_whole (outside CI) runs the whole dsm for comparison
      - ``make core-compare`` against mod_dc, bounds 0.1 % FS, 10 mV and 10 ns
      - six pairs of fifteen ran, at every corner at dcin 0 and at ss_cold at 0.5: err_pctfs within 0.096 % FS, kicks within 3.5 mV, RUN's delay within 9.2 ns (RQ 6.5-18.5 ns after CLK in the whole dsm); dcin -0.5 and the other 0.5 pairs were not run (signoff sim, extracted, doc/notes/run-budget.md)
+   * - R32
+     - on the extracted assembly OTA1's output CM sat 9 mV below VOCM at ff_hot, so cm_at_run missed (47.46 cycles)
+     - high
+     - OTA1's tail replica 3.9/1 in place of 3.8/1, in the schematic and the drawn cell (doc/notes/ota1-cm-assembly.md)
+     - the wake bench at every corner on the whole extracted dsm, with 3.9/1 and 3.95/1 on copies of the project; row cm_at_run in the whole run
+     - RESULT_R32
+   * - R33
+     - the decimator's flow stopped at the floorplan under make -j, so CI of commit 38f0e9f failed on sinc3_route, sinc3_setup and sinc3_hold
+     - high
+     - ``make test`` runs pytest beside the sign-off with -j2, and the flow runner inherited the job flags; flow/run.tcl drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow (doc/notes/flow-parallel-make.md)
+     - ``tclsh flow/run.tcl`` with MAKEFLAGS=-j2 set; sinc3_flow in the whole run
+     - with the job flags set the flow ran to the end (0 violations, 3.5 minutes, 2026-12-21); RESULT_R33
    * - S1
      - the model's white noise draws shrink OTA1's 1/f noise
      - high

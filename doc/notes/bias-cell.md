@@ -29,7 +29,8 @@ Power-down (PD high): PG to VDD (every PMOS off, IB1/IB2 source nothing),
 NG to VSS, X to VSS (start-up off, and its weak leg is gated by PD). No DC
 path from VDD is left: leakage only (0.02 nA at ss_cold to 60 nA at ff_hot).
 Reference string: ten equal res_high_po units of about 5 kohm from VREFP to
-VREFN (50 kohm, 10 uA drawn from the references, kept on in power-down):
+VREFN (50 kohm, 10 uA drawn from the references while converting; an NMOS
+switch at the VREFN end opens it in power-down, doc/notes/bias-string-pd.md):
   VCM  = VREFN + 5/10 (VREFP - VREFN) = 0.90 V, Thevenin 12.5 kohm
   VOCM = VREFN + 3/10 (VREFP - VREFN) = 0.80 V, Thevenin 10.5 kohm
 Each tap has 0.5 pF of MIM to VSS: tau about 10-15 ns from the taps, so a

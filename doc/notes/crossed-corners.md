@@ -100,3 +100,18 @@ Every row held. The drawn comparator resolves 1.2 to 1.9 times slower than
 its schematic did at these corners (the wiring on its inner nodes), still
 within a tenth of the limit. The string switch takes the current from the
 references in power-down from 9-11 uA to tens of pA.
+
+The wake bench ran at the five crossed corners on the whole extracted dsm
+(the assembly dsm_core and wake), with OTA1's tail replica at 3.9/1
+(doc/notes/ota1-cm-assembly.md): `signoff sim signoff/outside/outside.toml wake
+--corner ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rc_low,ff_rc_high` on a copy of the
+project with the cells and decks of commit 9ed2495, 2026-12-21.
+
+| figure, wake bench | ss_cold_hv | ff_hot_lv | ff_cold_lv | ss_rc_low | ff_rc_high | limit |
+|---|---|---|---|---|---|---|
+| CMs settled after RUN (cycles), cm_at_run | 4.45 | 3.45 | 3.45 | 3.44 | 3.46 | 32 |
+| OTA1 / OTA2 steady CM error (mV) | 4.45 / 3.70 | 4.33 / 2.98 | 5.26 / 3.90 | 2.69 / 3.86 | 3.22 / 2.37 | 10 (the bench's band) |
+| levels ready before RUN (cycles after PD falls) | 5.43 | 6.43 | 6.43 | 7.43 | 4.43 | - |
+| VOCM above its design value before RUN (mV) | 32.7 | 22.6 | 28.3 | 27.7 | 28.2 | - |
+
+Every row held.

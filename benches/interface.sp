@@ -27,8 +27,8 @@ RPD pd_s pd 100
 * 10 ns after CLK's rising edge krq, as wake's flip-flop does in the whole dsm at
 * tt (18.5 ns at ss_cold). Edge 16 comes 13.9 cycles after PD falls: the bias,
 * VCM, VOCM and both OTAs are within 1 mV of their level at RUN after at most
-* 8.4 cycles (wake bench, ss_cold), so RQ waits 1.6 times that, not the chip's
-* 32 cycles.
+* 9.4 cycles (wake bench, ss_cold and ss_hot), so RQ waits 1.5 times that, not
+* the chip's 32 cycles.
 .param krq = 16
 .param trq = {tclk/2 + krq*tclk + 10n}
 

@@ -147,13 +147,13 @@ keeps it open.
      - high
      - the wake logic is its own leaf ``wake`` (cells/wake.spice, layout/wake.tcl); ``dsm_core`` holds every block but wake with RUN's drivers; mod_dc and agree_tr run dsm_core with RQ from a source after 13.9 cycles of reset; int1_step and coef take RUN from sources; pd averages 4 cycles; ipd_stretch runs its three distinct corners (doc/notes/run-budget.md)
      - the clean-clone ``.ci/run`` pinned to two cores, with its CPU per bench in the run-budget note
-     - not met: run E (clean clone, 8 cores, not pinned) took 111 minutes and 672 CPU-minutes, so two cores need at least 336 minutes against 100; no pinned run was made; mod_dc and model_agree are half of it (doc/notes/run-budget.md)
+     - not met: run E (clean clone, 8 cores, not pinned) took 111 minutes and 672 CPU-minutes on the machine of its day; on the machine of runs F-H the same work took 230 CPU-minutes (run F), and run H, with the whole modulator drawn and extracted, 45 minutes and 266 CPU-minutes, so two cores need at least 133 minutes against 100; no pinned run was made; mod_dc, model_agree and ota1_dc are 60 % of it (doc/notes/run-budget.md)
    * - R22
      - model_agree passes by 1 point at the slow corners, on a deck that may scatter
      - high
      - agree_tr runs without device bypass (a paired run at ss_hot parted at cycle 39, peaks 14.7 % apart); peak.py samples x before PH1E falls and counts the first cycle; the model no longer applies the finite-gain factor twice, signs the trip point and takes the comparator's hysteresis; int1's offset from coef was tried and rejected (doc/notes/model-agree-margin.md)
      - model_agree at every corner; stretch row model_agree_goal (5 %); tests in tests/test_model_loop.py and tests/test_peak.py
-     - model_agree 4.00 % tt, 4.50 % ss_cold, 9.90 % ss_hot, 2.96 % ff_cold, 8.88 % ff_hot (run E, model and extracted): met, but with 0.1 point of margin at ss_hot; model_agree_goal is missed at ss_hot and ff_hot and stays in signoff/pending with the attempts in the note; the figure turns on single decisions, since the loops' peaks differ by up to 13 % once one decision falls a cycle apart; on the extracted assembly (run G) it read 4.01, 4.44, 0.23, 2.66 and 1.18 % (tt, ss_cold, ss_hot, ff_cold, ff_hot), so model_agree_goal was met by chance; the model alone, run on 100 input phases a fraction of a cycle apart, gives peaks with a 5.3 % spread, and 20 % of pairs of such equally valid runs differ by more than 10 % (doc/notes/model-agree-margin.md)
+     - model_agree 4.00 % tt, 4.50 % ss_cold, 9.90 % ss_hot, 2.96 % ff_cold, 8.88 % ff_hot (run E, model and extracted): met, but with 0.1 point of margin at ss_hot; model_agree_goal is missed at ss_hot and ff_hot and stays in signoff/pending with the attempts in the note; the figure turns on single decisions, since the loops' peaks differ by up to 13 % once one decision falls a cycle apart; on the extracted assembly (run G) it read 4.01, 4.44, 0.23, 2.66 and 1.18 % (tt, ss_cold, ss_hot, ff_cold, ff_hot), so model_agree_goal was met by chance; in run H, with OTA1's tail replica at 3.9/1 (R32), it read 2.35, 6.69, 2.31, 4.73 and 10.67 %, so model_agree itself missed at ff_hot and stands in signoff/pending; the model alone, run on 100 input phases a fraction of a cycle apart, gives peaks with a 5.3 % spread, and 20 % of pairs of such equally valid runs differ by more than 10 % (doc/notes/model-agree-margin.md)
    * - R23
      - the decimator's outputs float in power-down
      - high
@@ -171,7 +171,7 @@ keeps it open.
      - high
      - every drawn block (ota1, int1_sc, bias, ota2, int2_sc, dac, clkgen, wake) has its layout key in signoff/docsdm.toml; the two faults in drawn cells (cd2_no_phase1_level, cd2_one_unit) now patch the schematic and the Magic script alike and rebuild the cell
      - the sign-off's table: a row whose bench holds only drawn cells reads "met"
-     - in run E every row whose bench holds only drawn cells reads "met"; since run G the comparator and the assembly dsm_core are drawn too, every deck that holds dsm_core simulates it extracted whole, and the joining-wire estimates are gone; only rows whose bench holds the schematic tg or the decimator's gates read "met on the schematic" (ipd_stretch, model_agree_goal); the faults in drawn cells were caught on the rebuilt layouts: coef_exact 7.35 % (cd2_no_phase1_level), sndr 48.07 dB at ss_cold and 49.00 dB at ss_hot (cd2_one_unit) (run G)
+     - in run E every row whose bench holds only drawn cells reads "met"; since run G the comparator and the assembly dsm_core are drawn too, every deck that holds dsm_core simulates it extracted whole, and the joining-wire estimates are gone; only rows whose bench holds the schematic tg or the decimator's gates read "met on the schematic" (the stretch rows ipd_stretch, sndr_stretch and model_agree_goal); the faults in drawn cells were caught on the rebuilt layouts: coef_exact 7.35 % (cd2_no_phase1_level), sndr 48.07 dB at ss_cold and 49.00 dB at ss_hot (cd2_one_unit) (run G)
    * - R26
      - a plot says "schematic" of an extracted run
      - low
@@ -189,7 +189,7 @@ keeps it open.
      - high
      - doc/notes/run-budget.md keeps a table per bench from the whole run; each bench's ``minutes`` is at least 1.5 times its longest run
      - the table of run E
-     - the table of run E in doc/notes/run-budget.md sums the 189 runs to 692.6 minutes of folder time; the largest are mod_dc 27 % and model_agree 25 %; every bench's minutes holds 1.5 times its longest run (model_agree 65 against 42.6, mod_sine 60 against 37.2, mod_dc 30 against 17.0)
+     - the table of run H in doc/notes/run-budget.md sums the 180 runs to 290.9 minutes of folder time; the largest are mod_dc 27 %, model_agree 19 % and ota1_dc 14 %; every bench's minutes holds 1.5 times its longest run (model_agree 65 against 12.5, mod_sine 60 against 15.7, mod_dc 30 against 6.5); run E's table is kept below it
    * - R29
      - isolation keyed to PD would open while the decimator's supply ramps
      - high
@@ -213,13 +213,13 @@ keeps it open.
      - high
      - OTA1's tail replica 3.9/1 in place of 3.8/1, in the schematic and the drawn cell (doc/notes/ota1-cm-assembly.md)
      - the wake bench at every corner on the whole extracted dsm, with 3.9/1 and 3.95/1 on copies of the project; row cm_at_run in the whole run
-     - RESULT_R32
+     - cm_at_run 3.44-5.46 cycles at the five corners, OTA1's steady CM error 2.6-5.2 mV (run H, extracted); with 3.95/1, 3.44-4.43 cycles but up to 7.1 mV at ss_cold (signoff sim); at the five crossed corners 3.44-4.45 cycles (doc/notes/crossed-corners.md); cmfb_ref_on_vcm caught at every corner, 47.43-47.46 cycles (run H)
    * - R33
      - the decimator's flow stopped at the floorplan under make -j, so CI of commit 38f0e9f failed on sinc3_route, sinc3_setup and sinc3_hold
      - high
      - ``make test`` runs pytest beside the sign-off with -j2, and the flow runner inherited the job flags; flow/run.tcl drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow (doc/notes/flow-parallel-make.md)
      - ``tclsh flow/run.tcl`` with MAKEFLAGS=-j2 set; sinc3_flow in the whole run
-     - with the job flags set the flow ran to the end (0 violations, 3.5 minutes, 2026-12-21); RESULT_R33
+     - with the job flags set the flow ran to the end (0 violations, 3.5 minutes, 2026-12-21); in runs G and H sinc3_flow routed with 0 violations, 299.35 ns of setup and 0.092 ns of hold slack
    * - S1
      - the model's white noise draws shrink OTA1's 1/f noise
      - high

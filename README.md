@@ -78,76 +78,84 @@ shows int1's settling in both phases on the extracted cells.
 
 ## Results
 
-The figures below come from run E, `.ci/run` on a clean clone of commit 2e088a7
-on 2026-12-21 (8 cores, not pinned, 111 minutes), unless the last column
-names another run. In signoff/int1.toml every block of the benches is
-simulated from its extracted layout. In signoff/docsdm.toml every drawn block
-is extracted, and the comparator and the estimated wires between the blocks
-come from their schematics; signoff reports a row whose bench holds the
-comparator as "met on the schematic". sndr comes from the model with the
+The figures below come from run H, `.ci/run` on a clean clone of commit 9ed2495
+on 2026-12-21 (8 cores, not pinned, 45 minutes), unless the last column names
+another run. In both configurations every drawn block is simulated from its
+extracted layout: a deck that holds dsm_core (or dsm) simulates the whole
+extracted assembly, and a deck that holds a leaf alone that leaf's
+extraction. Only tg (where a bench stands a single switch for a network) and
+the decimator's gates come from SPICE netlists, so signoff reports the rows
+that hold them as "met on the schematic". sndr comes from the model with the
 parameters that its bench measured on those netlists at the corner;
 model_agree compares the model with the transistor modulator.
 
 | row | limit | worst (where) | source | configuration | run |
 |---|---|---|---|---|---|
-| ota1_gain_drawn | >= 60 dB, all five corners | 64.98 dB (ff_hot) | extracted | int1 | E |
-| int1_settle_drawn | <= 150 ns, all five corners | 119.3 ns (ss_cold) | extracted | int1 | E |
-| sndr (sndr_stretch) | >= 74 dB (80), ss_cold and ss_hot | 81.76 dB (ss_hot); 82.88 dB at ss_cold | model | docsdm | E |
-| model_agree | <= 10 % | 9.90 % (ss_hot); 8.88 % ff_hot, 4.50 % ss_cold, 4.00 % tt, 2.96 % ff_cold | model and transistors | docsdm | E |
-| model_agree_goal (project stretch) | <= 5 % | missed at ss_hot (9.90 %) and ff_hot (8.88 %) | model and transistors | docsdm | E |
-| ota1_gain | >= 60 dB | 64.98 dB (ff_hot) | extracted | docsdm | E |
-| ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 66.30 dB (ss_hot) | extracted | docsdm | E |
-| int1_settle | <= 150 ns | 119.3 ns (ss_cold) | extracted | docsdm | E |
-| dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5 | 0.192 % FS (ff_hot, dcin -0.5) | extracted | docsdm | E |
-| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | 0.130 % FS; 0.177 mA | extracted | docsdm | E |
-| ota1_pm, ota1_cm_pm | >= 45 deg | 75.9 deg (ff_cold); 90.5 deg (ss_cold) | extracted | docsdm | E |
-| ota2_pm, ota2_cm_pm | >= 45 deg | 76.8 deg (ss_cold); 80.6 deg (ss_hot) | extracted | docsdm | E |
-| ota1_thermal_noise, ota1_flicker_noise | <= 9 uV | 8.19 uV (ff_hot); 5.21 uV (ss_hot) | extracted | docsdm | E |
-| ota1_offset | <= 5 mV (3 sigma), 30 samples at tt | 2.11 mV | extracted | docsdm | E |
-| coef_exact | <= 0.5 %, tt | 0.087 % | extracted | docsdm | E |
-| bias_start | <= 10 us | 1.18 us (ss_cold) | extracted | docsdm | E |
-| ipd_stretch (stretch) | <= 1 uA at 85 C, tt, ss_hot and ff_hot | 0.729 uA (ff_hot), the decimator's gates included behind their header | extracted, gates on the kit's cell SPICE | docsdm | E |
-| power_on_reset | 0 | 0 | extracted | docsdm | E |
-| wake_cycles, nonoverlap, early_edge | 32; 1-10 ns; >= 0.5 ns | 32; 2.28 ns (ff_cold); 1.80 ns (ff_cold) | extracted | docsdm | E |
-| cmp_resolve | <= 20 ns | 1.93 ns (ss_cold) | schematic | docsdm | E |
-| cm_at_run | <= 32 cycles | 4.4 cycles (ss_cold); OTA1's steady CM error at most 7.0 mV | extracted | docsdm | E |
-| sinc3_bench, sinc3_reset | 0; 0 | 0 failures; 0 unknown outputs | RTL (Icarus) | docsdm | E |
-| sinc3_route, sinc3_setup, sinc3_hold | 0; >= 0 ns; >= 0 ns | 0 violations; 299.35 ns; 0.092 ns (fast Liberty) | routed (OpenROAD flow, sky130hd) | docsdm | E |
+| ota1_gain_drawn | >= 60 dB, all five corners | 65.66 dB (ff_hot) | extracted | int1 | H |
+| int1_settle_drawn | <= 150 ns, all five corners | 118.9 ns (ss_cold) | extracted | int1 | H |
+| sndr (sndr_stretch) | >= 74 dB (80), ss_cold and ss_hot | 81.98 dB (ss_hot); 82.31 dB at ss_cold | model | docsdm | H |
+| model_agree | <= 10 % | missed: 10.67 % (ff_hot); 6.69 % ss_cold, 4.73 % ff_cold, 2.35 % tt, 2.31 % ss_hot | model and transistors | docsdm | H |
+| model_agree_goal (project stretch) | <= 5 % | missed at ss_cold and ff_hot | model and transistors | docsdm | H |
+| ota1_gain | >= 60 dB | 65.66 dB (ff_hot) | extracted | docsdm | H |
+| ota1_gain_mc | >= 54 dB, 30 samples at ss_cold and ss_hot | 65.61 dB (ss_hot) | extracted | docsdm | H |
+| int1_settle | <= 150 ns | 118.9 ns (ss_cold) | extracted | docsdm | H |
+| dc_transfer | <= 2 % FS, dcin -0.5, 0, 0.5 | 0.385 % FS (tt, dcin -0.5) | extracted | docsdm | H |
+| main_tt, idd | <= 2 % FS; <= 0.6 mA, tt | 0.213 % FS; 0.187 mA | extracted | docsdm | H |
+| ota1_pm, ota1_cm_pm | >= 45 deg | 75.9 deg (ff_cold); 90.5 deg (ss_cold) | extracted | docsdm | H |
+| ota2_pm, ota2_cm_pm | >= 45 deg | 77.0 deg (ss_cold); 80.7 deg (ss_hot) | extracted | docsdm | H |
+| ota1_thermal_noise, ota1_flicker_noise | <= 9 uV | 8.19 uV (ff_hot); 5.20 uV (ss_hot) | extracted | docsdm | H |
+| ota1_offset | <= 5 mV (3 sigma), 30 samples at tt | 1.63 mV | extracted | docsdm | H |
+| coef_exact | <= 0.5 %, tt | 0.090 % | extracted | docsdm | H |
+| bias_start | <= 10 us | 1.19 us (ss_cold) | extracted | docsdm | H |
+| ipd_stretch (stretch) | <= 1 uA at 85 C, tt, ss_hot and ff_hot | 0.731 uA (ff_hot), the decimator's gates and isolation included | extracted, gates on the kit's cell SPICE | docsdm | H |
+| iref_pd (project) | <= 0.1 uA at 85 C, tt, ss_hot and ff_hot | 0.0085 uA (ff_hot) | extracted | docsdm | H |
+| dout_pd, dout_wake (project) | <= 100 mV at 85 C, tt, ss_hot and ff_hot | 0.60 mV; 1.61 mV (ss_hot) | extracted, gates on the kit's cell SPICE | docsdm | H |
+| power_on_reset | 0 | 0 | extracted | docsdm | H |
+| wake_cycles, nonoverlap, early_edge | 32; 1-10 ns; >= 0.5 ns | 32; 2.28 ns (ff_cold); 1.80 ns (ff_cold) | extracted | docsdm | H |
+| cmp_resolve | <= 20 ns | 4.03 ns (ss_cold) | extracted | docsdm | H |
+| cm_at_run | <= 32 cycles | 5.5 cycles (ff_hot); OTA1's steady CM error at most 5.2 mV | extracted | docsdm | H |
+| sinc3_bench, sinc3_reset, sinc3_start | 0; 0; 0 | 0 failures; 0 unknown outputs; 0 failures | RTL (Icarus) | docsdm | H |
+| sinc3_route, sinc3_setup, sinc3_hold | 0; >= 0 ns; >= 0 ns | 0 violations; 299.35 ns; 0.092 ns (fast Liberty) | routed (OpenROAD flow, sky130hd) | docsdm | H |
 | cmp_offset (outside CI) | sigma <= 5 mV, 30 samples at tt | 3.69 mV | extracted | outside | C |
 | decimator on its header, converting (outside CI) | - | 3.4 uA mean, VDDD droop 95 mV at ss_cold | gates on the kit's cell SPICE | outside | D |
 
-Planted faults, each caught in run E: ci1_plates_crossed (int1: LVS),
-cd2_no_phase1_level (coef_exact 16.58 %), cd2_one_unit (sndr 48.07 dB at
-ss_cold and 49.00 dB at ss_hot), cmfb_ref_20mv (cm_at_run 55.4-55.5 cycles at
-every corner, OTA1's CM 17-25 mV from VOCM) and sinc3_fill_two_words
-(sinc3_bench: 8 failures). The two faults in drawn cells change the schematic
-and the Magic script alike, and the sign-off rebuilds the cell's layout and
-extraction in the planted copy.
+Planted faults, each caught in run H: ci1_plates_crossed and
+y1_swapped_into_int2 (int1: LVS of int1_sc and of the assembly),
+cd2_no_phase1_level (coef_exact 7.26 %), cd2_one_unit (sndr 48.15 dB at ss_cold
+and 48.03 dB at ss_hot), cmfb_ref_on_vcm (cm_at_run 47.43-47.46 cycles at every
+corner) and sinc3_fill_two_words (sinc3_bench: 8 failures). The faults in
+drawn cells change the schematic and the Magic script alike, and the sign-off
+rebuilds the cell's layout and extraction (and the assembly's) in the planted
+copy.
 
 | run | what |
 |---|---|
-| E | `.ci/run` on a clean clone of commit 2e088a7 (`make test`) with the locked files beside it: signoff/int1.toml SIGNOFF PASS; signoff/docsdm.toml SIGNOFF PASS (28 of 28 spec items, 4 of 4 faults, 79 minutes of spec and 30 of faults); 672 CPU-minutes in all |
+| H | `.ci/run` on a clean clone of commit 9ed2495 (`make test`) with the locked files beside it: signoff/int1.toml SIGNOFF PASS; signoff/docsdm.toml 31 of 32 spec items and 4 of 4 faults, model_agree missed at ff_hot (since in signoff/pending, so the verdict reads SIGNOFF OPEN); 266 CPU-minutes in all |
 | C | `make cmp-offset` (signoff/outside/outside.toml) on the drawn comparator, 2026-12-21 (2.33 mV on its schematic before) |
 | D | `make dec-supply` (signoff/outside/outside.toml) at ss_cold |
 
-model_agree holds at every corner but its margin is chance: while the two loops
-take the same decisions the held y1 agrees within 0.4 mV, and once one
-decision falls a cycle apart their peaks differ by up to 13 % either way
-(doc/notes/model-agree-margin.md). The noise budget's quantization figure was
-low (doc/notes/quantization-noise-budget.md): the 1-bit loop leaves 16.5 uV in
-band at -3 dBFS, and sndr still holds with 7.8 dB to spare.
+model_agree is chance: while the two loops take the same decisions the held
+y1 agrees within 0.4 mV, and once one decision falls a cycle apart their peaks
+differ by up to 13 % either way. On the model alone, two equally valid runs
+differ by more than 10 % in one pair of five (doc/notes/model-agree-margin.md).
+In run G, the same assembly with OTA1's tail replica at 3.8/1, it read 4.44 % at
+worst. doc/notes/drawn-modulator.md sets main_tt, idd, dc_transfer and
+model_agree on the assembly against the leaves alone with estimated wires. The
+noise budget's quantization figure was low
+(doc/notes/quantization-noise-budget.md): the 1-bit loop leaves 16.5 uV in
+band at -3 dBFS, and sndr still holds with 8 dB to spare.
 
 The conversion decks (mod_dc, agree_tr) run dsm_core, with RQ from a source 10
 ns after CLK's rising edge 16, 13.9 cycles after PD falls, where the bias and
-both common modes have settled; the whole dsm, wake included, runs in
-mod_sine, pd and the wake bench. `make core-compare` runs mod_dc on the whole
-dsm for comparison (doc/notes/run-budget.md). The crossed corners were run
-again on the extracted clkgen and wake (doc/notes/crossed-corners.md); nothing
-failed. The run budget is not met: run E's 672 CPU-minutes need at least 336 minutes
-on two cores against the plan's 100, so no pinned run was made
-(doc/notes/run-budget.md, with the cost of every bench; signoff/pending:
-run-budget). After run E the wake bench's window after RUN went from 56 to 48
-cycles and pytest runs beside the sign-off (`make test`).
+both common modes have settled (9.4 cycles at most in run H's wake bench); the
+whole dsm, wake included, runs in mod_sine, pd and the wake bench. `make
+core-compare` runs mod_dc on the whole dsm for comparison
+(doc/notes/run-budget.md). The crossed corners were run again on the drawn
+comparator, the bias with its string switch and the whole extracted dsm
+(doc/notes/crossed-corners.md); nothing failed. The run budget is not met: run
+H's 266 CPU-minutes need at least 133 minutes on two cores against the plan's
+100, so no pinned run was made (doc/notes/run-budget.md, with the cost of
+every bench; signoff/pending: run-budget).
 
 `make run` remakes `doc/mod_sine_tt.png` from its mod_sine run at tt, `make
 plots` the pictures of the drawn cells and `doc/int1_settle.png`, `make
@@ -182,12 +190,16 @@ doc/notes/run-budget.md).
 
 - `cells/` one block a file (hand-written SPICE): `bias`, `ota1`, `ota2`, `tg`,
   `int1_sc`, `int2_sc`, `dac`, `cmp`, `clkgen`, `wake` (leaf cells of the
-  sign-off), and the levels above them, `int1`, `int2`, `dsm_core` (every block
-  but wake, with RUN's drivers and the BS buffer), `dsm` (dsm_core and wake), and
-  `dec` (the decimator's gates behind their supply header), which decks include.
+  sign-off), the drawn assembly `dsm_core` (every block but wake, with RUN's
+  drivers and the BS buffer; a cell of the sign-off since it is drawn), and the
+  levels above the leaves that are not drawn, `int1`, `int2`, `dsm` (dsm_core
+  and wake) and `dec` (the decimator's gates behind their supply header, with
+  the outputs' isolation gates), which decks include.
 - `layout/` the Magic scripts of the drawn cells (one a cell; `draw.tcl` holds
   the small drawing procedures that all of them share, `ota.tcl`, `sc.tcl` and
-  `logic.tcl` the drawing that two cells share), the own extraction (`extract.tcl`) and the
+  `logic.tcl` the drawing that two or more cells share), the assembly
+  (`dsm_core.tcl`), its abstract (`abstract.tcl`, `make abstract`) and the pin
+  table read from it (`lef_pins.py`), the own extraction (`extract.tcl`) and the
   PNG script.
 - `benches/` ngspice decks, `interface.sp` (the conditions every modulator deck
   shares) and the measurement scripts.

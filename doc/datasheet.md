@@ -126,42 +126,42 @@ b2 = 0.28443 (run E, sndr bench).
 Every figure names its source: **model** (the real-number model
 `model/dsm_model.sv`, with parameters that the same bench measured on
 transistors at that corner, noise as an estimate from .noise and kT/C),
-**extracted** (every drawn block from its layout, the comparator and the
-estimated wires between the blocks from their schematics, as
-`signoff/docsdm.toml` simulates them; in `signoff/int1.toml` every block of the
-bench is extracted), or **RTL** / **routed** for the decimator. Unless a row
-names another, the run is run E: `.ci/run` on a clean clone of commit 2e088a7
-on 2026-12-21 (`make test`: `signoff run` of both configurations).
+**extracted** (every block from its layout: a bench that holds the modulator
+simulates the whole extracted assembly dsm_core, and a bench that holds one
+block that block's extraction), or **RTL** / **routed** for the decimator.
+Unless a row names another, the run is run H: `.ci/run` on a clean clone of
+commit 9ed2495 on 2026-12-21 (`make test`: `signoff run` of both
+configurations).
 
 | figure (row) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, 1.5 kHz, 0-10 kHz (sndr) | - | 82.88 dB | 81.76 dB | - | - | >= 74 dB (stretch 80) | model |
-| model against transistors, int1's peak (model_agree) | 4.00 % | 4.50 % | 9.90 % | 2.96 % | 8.88 % | <= 10 % | model and extracted |
-| DC transfer error, worst of -0.5/0/+0.5 FS (dc_transfer) | 0.144 % FS | 0.144 % FS | 0.144 % FS | 0.144 % FS | 0.192 % FS | <= 2 % FS | extracted |
-| gain error of a -3 dBFS sine at fs/256 (main_tt) | 0.130 % FS | - | - | - | - | <= 2 % FS | extracted |
-| supply current converting (idd) | 0.177 mA | - | - | - | - | <= 0.6 mA | extracted |
-| power-down current at 85 C, decimator included (ipd_stretch) | 0.423 uA | - | 0.346 uA | - | 0.729 uA | <= 1 uA (stretch) | extracted, decimator gates on the kit's cell SPICE |
-| OTA1 DC gain, least over +-0.4 V (ota1_gain) | 76.73 dB | 74.93 dB | 69.17 dB | 81.76 dB | 64.98 dB | >= 60 dB | extracted |
-| OTA1 gain, 30 mismatch samples, least (ota1_gain_mc) | - | 66.30 dB over both corners | | - | - | >= 54 dB | extracted |
-| int1 settling to 0.1 %, later phase (int1_settle) | 70.9 ns | 119.3 ns | 95.4 ns | 55.3 ns | 54.7 ns | <= 150 ns | extracted |
-| OTA1 / OTA2 phase margin (ota1_pm, ota2_pm) | 76.5 / 78.6 deg | 79.7 / 76.8 deg | 78.5 / 80.8 deg | 75.9 / 76.9 deg | 76.0 / 77.2 deg | >= 45 deg | extracted |
-| OTA1 sampled thermal / 1/f noise in band, input-referred | 7.15 / 4.96 uV | 5.34 / 4.94 uV | 7.28 / 5.21 uV | 6.36 / 4.80 uV | 8.19 / 4.97 uV | <= 9 uV each (design) | extracted |
-| bias start-up (bias_start) | 0.80 us | 1.18 us | 1.01 us | 0.61 us | 0.67 us | <= 10 us | extracted |
-| output CMs settled after RUN (cm_at_run) | 3.5 cycles | 4.4 cycles | 3.4 cycles | 3.5 cycles | 3.5 cycles | <= 32 cycles | extracted |
-| OTA1 / OTA2 steady output CM error after RUN (wake bench) | 2.3 / 4.3 mV | 7.0 / 4.7 mV | 4.6 / 3.9 mV | 2.1 / 4.4 mV | 6.6 / 4.0 mV | - | extracted |
+| SNDR at -3 dBFS, 1.5 kHz, 0-10 kHz (sndr) | - | 82.31 dB | 81.98 dB | - | - | >= 74 dB (stretch 80) | model |
+| model against transistors, int1's peak (model_agree) | 2.35 % | 6.69 % | 2.31 % | 4.73 % | 10.67 % (missed) | <= 10 % | model and extracted |
+| DC transfer error, worst of -0.5/0/+0.5 FS (dc_transfer) | 0.385 % FS | 0.144 % FS | 0.144 % FS | 0.096 % FS | 0.289 % FS | <= 2 % FS | extracted |
+| gain error of a -3 dBFS sine at fs/256 (main_tt) | 0.213 % FS | - | - | - | - | <= 2 % FS | extracted |
+| supply current converting (idd) | 0.187 mA | - | - | - | - | <= 0.6 mA | extracted |
+| power-down current from VDD at 85 C, decimator and isolation included (ipd_stretch) | 0.424 uA | - | 0.347 uA | - | 0.731 uA | <= 1 uA (stretch) | extracted, decimator gates on the kit's cell SPICE |
+| power-down current from the references at 85 C (iref_pd) | 0.0018 uA | - | 0.0005 uA | - | 0.0085 uA | <= 0.1 uA (project) | extracted |
+| outputs in power-down / from PD's release to RUN (dout_pd, dout_wake) | 0.48 / 0.92 mV | - | 0.60 / 1.61 mV | - | 0.42 / 0.91 mV | <= 100 mV (project) | extracted, decimator gates on the kit's cell SPICE |
+| OTA1 DC gain, least over +-0.4 V (ota1_gain) | 76.79 dB | 74.90 dB | 68.81 dB | 81.79 dB | 65.66 dB | >= 60 dB | extracted |
+| OTA1 gain, 30 mismatch samples, least (ota1_gain_mc) | - | 65.61 dB over both corners | | - | - | >= 54 dB | extracted |
+| int1 settling to 0.1 %, later phase (int1_settle) | 70.9 ns | 118.9 ns | 94.8 ns | 53.9 ns | 57.2 ns | <= 150 ns | extracted |
+| comparator resolves 1 mV (cmp_resolve) | 2.15 ns | 4.03 ns | 2.86 ns | 1.73 ns | 1.49 ns | <= 20 ns | extracted |
+| bias start-up (bias_start) | 0.79 us | 1.19 us | 1.01 us | 0.60 us | 0.66 us | <= 10 us | extracted |
+| output CMs settled after RUN (cm_at_run) | 3.5 cycles | 4.4 cycles | 3.4 cycles | 3.5 cycles | 5.5 cycles | <= 32 cycles | extracted |
+| OTA1 steady output CM error after RUN (wake bench) | 2.6 mV | 5.2 mV | 3.3 mV | 4.3 mV | 4.9 mV | - | extracted |
 | non-overlap / early edge (nonoverlap, early_edge) | 3.40 / 2.74 ns | 4.83 / 4.62 ns | 5.00 / 4.12 ns | 2.28 / 1.80 ns | 2.68 / 2.03 ns | 1-10 ns / >= 0.5 ns | extracted |
-| comparator resolves 1 mV (cmp_resolve) | 1.16 ns | 1.93 ns | 1.55 ns | 0.89 ns | 0.81 ns | <= 20 ns | schematic |
 | wake cycles (wake_cycles) | 32 | 32 | 32 | 32 | 32 | 32 | extracted |
-| loop coefficients' exactness (coef_exact) | 0.087 % | - | - | - | - | <= 0.5 % | extracted |
-| decimator self-checking bench / reset test (sinc3_bench, sinc3_reset) | 0 failures / 0 unknown outputs | | | | | 0 | RTL |
+| loop coefficients' exactness (coef_exact) | 0.090 % | - | - | - | - | <= 0.5 % | extracted |
+| decimator self-checking bench / reset test / start from X (sinc3_bench, sinc3_reset, sinc3_start) | 0 failures / 0 unknown outputs / 0 failures | | | | | 0 | RTL |
 | decimator flow: violations, setup and hold slack (sinc3_route, _setup, _hold) | 0; 299.35 ns; 0.092 ns, worst of the slow and fast Liberty with 5 % derates | | | | | 0; >= 0 ns | routed |
 
-"Extracted" here means that the bench holds every drawn block from its
-extraction. signoff reports such a row as "met on the schematic" while the
-bench also holds the comparator, which is not drawn yet. The noise rows are
-the design's own budget (ota1_thermal_noise, ota1_flicker_noise), not the
-specification's. The coefficients measured at tt by the coef bench in run E:
-a1 = 0.20006, b1 = 0.19990, a2 = 0.71150, b2 = 0.28444.
+The noise rows are the design's own budget (ota1_thermal_noise,
+ota1_flicker_noise: at most 8.19 uV thermal at ff_hot and 5.20 uV 1/f at
+ss_hot, extracted), not the specification's. model_agree compares one peak of
+each loop over 256 cycles and turns on single decisions; its miss at ff_hot is
+listed in signoff/pending (doc/notes/model-agree-margin.md). The coefficients
+measured at tt by the coef bench in run H: a1 = 0.20007, b1 = 0.19991, a2 = 0.71153, b2 = 0.28445.
 
 ## Offset, untrimmed
 
@@ -176,19 +176,34 @@ in your firmware if you need it below these figures.
 
 ## Power
 
-At tt, 1.8 V, 27 C, the IP draws 0.177 mA from VDD while converting (row idd,
+At tt, 1.8 V, 27 C, the IP draws 0.187 mA from VDD while converting (row idd,
 limit 0.6 mA), and 10.7 uA flows from VREFP into the VCM/VOCM string and the
-DAC. In power-down at 85 C it draws at most 0.729 uA from VDD (ff, 1.98 V; row
-ipd_stretch, stretch limit 1 uA), the decimator's gates included, and the
-string still draws 8.6-11.3 uA from the references. Most of the supply current
-in power-down is the clock: with CLK running, the wake cell's synchroniser
-keeps toggling its clock inverters and their drawn wiring (doc/notes/pd-clock-in-wake.md).
-Stopping CLK in power-down removes that share (no bench runs the IP with CLK
-stopped). The decimator's header holds its
-switched supply at 31-38 mV. Converting, the decimator draws 3.4 uA on
+DAC (run H, mod_sine).
+
+In power-down (PD high, CLK running) at 85 C:
+
+| current | tt | ss_hot | ff_hot | row |
+|---|---|---|---|---|
+| from VDD, the decimator's gates and its isolation included | 0.424 uA | 0.347 uA | 0.731 uA | ipd_stretch, at most 1 uA (stretch) |
+| from VREFP (into VREFN: under 0.03 nA) | 0.0018 uA | 0.0005 uA | 0.0085 uA | iref_pd, at most 0.1 uA (project) |
+| sum, the figure that your supplies see | 0.426 uA | 0.347 uA | 0.740 uA | - |
+
+The figures are from run H's pd bench (extracted, the decimator's gates on the
+kit's cell SPICE). The bias string is opened by a switch at its VREFN end, so
+its taps rise to VREFP in power-down and settle back within about 0.5 us after
+PD falls, well before RUN. Most of the supply current in power-down is the
+clock: with CLK running, the wake cell's synchroniser keeps toggling its clock
+inverters and their drawn wiring (doc/notes/pd-clock-in-wake.md). Stopping CLK
+in power-down removes that share (no bench runs the IP with CLK stopped).
+
+The decimator's header holds its switched supply at 31-38 mV in power-down.
+DOUT and DVALID are driven low by the isolation gates on VDD: at most 0.60 mV
+in power-down and 1.61 mV from PD's release to RUN, each output loaded by 10
+Mohm to a supply and a receiving inverter whose current stays at or below 0.023 nA
+(rows dout_pd and dout_wake, run H). Converting, the decimator draws 3.4 uA on
 average at ss_cold, and its switched supply dips 95 mV at the clock edges
 (`make dec-supply`, its gate netlist on the kit's cell SPICE, an earlier run
-on the same gates).
+on the same gates, before the isolation gates).
 
 ## Curves
 
@@ -200,8 +215,11 @@ on the same gates).
   E's ota1_dc (extracted): `ota1_gain_swing.png`.
 - int1's settling in both phases at tt, from run E's int1_step in
   signoff/int1.toml (every block extracted): `int1_settle.png`.
-- The drawn core: `ota1_layout.png`, `int1_sc_layout.png`, and the other drawn
-  blocks' `*_layout.png`; the routed decimator: `sinc3_routed.png`.
+- The drawn macro dsm_core, every leaf placed and wired: `dsm_core_layout.png`;
+  the leaves: `ota1_layout.png`, `int1_sc_layout.png`, `cmp_layout.png` and the
+  other drawn blocks' `*_layout.png`; the routed decimator: `sinc3_routed.png`.
+  The model's curves, OTA1's gain and int1's settling were not remade after
+  run E.
 
 ![model spectrum at ss_cold](model_spectrum.png)
 
@@ -212,3 +230,5 @@ on the same gates).
 ![int1 settling](int1_settle.png)
 
 ![ota1 layout](ota1_layout.png) ![int1_sc layout](int1_sc_layout.png)
+
+![dsm_core layout](dsm_core_layout.png)

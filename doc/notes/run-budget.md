@@ -2,12 +2,62 @@
 
 **Failure.** The whole `make test` must fit CI's 120 minutes on a 2-core
 machine: a clean-clone `.ci/run` pinned to two cores within 100 minutes on the
-session's machine, aiming at 75. On this machine it does not. Run E, `.ci/run`
-on a clean clone of commit 2e088a7 (2026-12-21, 8 cores, not pinned, with the
-locked files beside it), took 111 minutes and 672 CPU-minutes (user and
-system time of the whole run), and ended in SIGNOFF PASS for both
-configurations. Two cores need at least 336 minutes for that CPU time, so no
-pinned run was made: it would not have ended within the session.
+session's machine, aiming at 75. On this machine it does not. Run H, `.ci/run`
+on a clean clone of commit 9ed2495 (2026-12-21, 8 cores, not pinned, with the
+locked files beside it), took 45 minutes and 266 CPU-minutes (user and system
+time of the whole run) with the whole modulator drawn and extracted. It ended
+in SIGNOFF PASS for signoff/int1.toml and with one miss in
+signoff/docsdm.toml (model_agree at ff_hot, now in signoff/pending). Two cores
+need at least 133 minutes for that CPU time, so no pinned run was made.
+
+The machine of runs F to H is faster than the one of run E: run F (commit
+38f0e9f, the leaves extracted, the assembly not yet drawn) repeated run E's
+simulations with the same figures in 230 CPU-minutes against run E's 672.
+Run G (commit be9d4a0, the assembly extracted, OTA1's replica at 3.8/1) took
+46 minutes and 263 CPU-minutes. The drawn assembly costs about 15 % more CPU
+than the leaves with estimated wires (run H against run F).
+
+**Where the time goes in run H.** Each run timed from its folder (run.sp or
+command.log.cmd to the last file written), with up to eight runs at once, so a
+run's folder time is a little above its CPU time.
+
+| bench or fault | runs | minutes | share | longest run |
+|---|---|---|---|---|
+| mod_dc | 15 | 77.5 | 26.7 % | 6.5 |
+| model_agree | 5 | 54.8 | 18.8 % | 12.5 |
+| ota1_dc (docsdm, 5 corners and 60 mismatch samples) | 65 | 41.6 | 14.3 % | 1.0 |
+| wake | 5 | 18.1 | 6.2 % | 3.9 |
+| pd | 3 | 17.6 | 6.0 % | 6.7 |
+| fault cmfb_ref_on_vcm (wake at five corners) | 5 | 17.1 | 5.9 % | 3.7 |
+| mod_sine | 1 | 15.7 | 5.4 % | 15.7 |
+| clkgen_phase | 5 | 8.4 | 2.9 % | 1.7 |
+| clkgen_por | 5 | 6.7 | 2.3 % | 1.6 |
+| fault cd2_one_unit (sndr) | 2 | 6.2 | 2.1 % | 3.1 |
+| sndr | 2 | 5.8 | 2.0 % | 3.0 |
+| ota1_ofs (30 mismatch samples) | 30 | 5.4 | 1.9 % | 0.3 |
+| int1_step (docsdm) | 5 | 5.3 | 1.8 % | 1.2 |
+| sinc3_flow | 1 | 3.4 | 1.2 % | 3.4 |
+| coef | 1 | 2.1 | 0.7 % | 2.1 |
+| cmp_res, ota1_ac, ota2_ac, ota1_noise, startup, the decimator's benches and the other faults | 30 | 4.9 | 1.7 % | 1.5 |
+| total (docsdm) | 180 | 290.9 | 100 % | |
+| int1.toml: int1_step and ota1_dc | 10 | 11.6 | | 2.5 |
+
+The rest of the 45 minutes: install, pytest (5.4 minutes beside the sign-off),
+the layouts, the LEF and the gate netlist before the sign-off started, the
+int1 configuration's DRC, LVS, extraction and LEF (2 minutes), and the faults'
+phase (10 minutes), in which signoff gives each fault a quarter of the cores.
+
+**What remains.** mod_dc, model_agree and ota1_dc are 60 % of the run. None of
+them can lose a corner, a level or a sample under the locked limits, solver
+settings move mod_dc's figure (chgtol, below), and model_agree's figure turns
+on single decisions (doc/notes/model-agree-margin.md), so a shorter or looser
+deck moves the row. The run-budget row stays in signoff/pending.
+
+## Run E, on the machine of its day
+
+Run E, `.ci/run` on a clean clone of commit 2e088a7 (2026-12-21, 8 cores, not
+pinned, with the locked files beside it), took 111 minutes and 672 CPU-minutes
+and ended in SIGNOFF PASS for both configurations.
 
 **Where the time goes.** Each run of run E, timed from its folder (run.sp or
 command.log.cmd to the last file written). Every run is one ngspice thread, so
@@ -62,7 +112,7 @@ CPU-minutes on the machine of the previous landing):
   as before, signoff sim at ss_cold and tt), and pytest runs beside the
   sign-off in place of before it.
 
-**What remains.** mod_dc and model_agree are half the run. Solver settings do
+**What remained after run E.** mod_dc and model_agree were half the run. Solver settings do
 not help mod_dc (chgtol, below). model_agree's agree_tr runs 290 cycles of the
 modulator without device bypass at each of five corners, and its figure turns
 on single decisions (doc/notes/model-agree-margin.md), so a shorter or looser

@@ -1,11 +1,4 @@
-"""Known-answer tests of the pd bench's measurement code.
-
-benches/pd.sp measures with ngspice control code. Here dsm and dec are replaced
-by a stand-in of ideal sources (tests/cases/pd_standin.sp), so every figure has
-an answer worked out by hand: the deck's own 10 Mohm leakage from 1.8 V lifts an
-output driven to a level v through rout to v + (1.8 - v) * rout / (rout + 10 Mohm).
-Runs are made one at a time. ngspice must be installed: a missing one fails.
-"""
+"""pd bench measurements on a stand-in."""
 import re
 from pathlib import Path
 
@@ -16,6 +9,9 @@ import ngspice_run
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "pd.sp"
 STANDIN = ROOT / "tests" / "cases" / "pd_standin.sp"
+# dsm and dec replaced by ideal sources (tests/cases/pd_standin.sp): the deck's
+# own 10 Mohm leakage from 1.8 V lifts an output driven to v through rout to
+# v + (1.8 - v) * rout / (rout + 10 Mohm). A missing ngspice fails.
 RLEAK = 10e6
 VDD = 1.8
 

@@ -1,9 +1,4 @@
-"""The sinc3 start case (tb/sinc3_start.sv) on the RTL and on planted copies.
-
-Each run copies tb/run.tcl, the case and rtl/sinc3.sv into a scratch tree and
-runs the case there, so a planted bug edits a copy, never the product. Icarus
-must be installed: a missing one fails.
-"""
+"""sinc3 start case on the RTL and planted copies."""
 import re
 import shutil
 import subprocess
@@ -11,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+# Each run copies tb/run.tcl, the case and rtl/sinc3.sv into a scratch tree,
+# so a planted bug edits a copy, never the product. A missing Icarus fails.
 ROOT = Path(__file__).resolve().parents[1]
 RESET_DOUT = "      dout       <= '0;\n"
 FILL_LAST = "if (fill == 2'd3)"

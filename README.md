@@ -131,6 +131,7 @@ copy.
 | run | what |
 |---|---|
 | H | `.ci/run` on a clean clone of commit 9ed2495 (`make test`) with the locked files beside it: signoff/int1.toml SIGNOFF PASS; signoff/docsdm.toml 31 of 32 spec items and 4 of 4 faults, model_agree missed at ff_hot (since in signoff/pending, so the verdict reads SIGNOFF OPEN); 266 CPU-minutes in all |
+| I | `.ci/run` on a clean clone of commit da96487, the same design with the miss of run H in signoff/pending: signoff/int1.toml SIGNOFF PASS, signoff/docsdm.toml SIGNOFF OPEN (model_agree 10.67 % at ff_hot again, the same figures), exit 0, 49 minutes |
 | C | `make cmp-offset` (signoff/outside/outside.toml) on the drawn comparator, 2026-12-21 (2.33 mV on its schematic before) |
 | D | `make dec-supply` (signoff/outside/outside.toml) at ss_cold |
 

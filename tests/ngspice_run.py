@@ -47,3 +47,17 @@ def run_deck(deck, folder, includes=(), params=(), vdd=1.8, kit_models=True, edi
         if match:
             figures[match[1]] = float(match[2])
     return done.returncode, figures, log
+
+
+def set_params(text, **params):
+    """A stand-in's text with each named .param line set to a new value; each must exist."""
+    for key, val in params.items():
+        pattern = re.compile(rf"^\.param {key} = .*$", re.M)
+        assert pattern.search(text), key
+        text = pattern.sub(f".param {key} = {val}", text)
+    return text
+
+
+def strip_cells(body):
+    """Drop a deck's includes of the cells, for a stand-in that replaces them."""
+    return re.sub(r"(?m)^\.include \.\./cells/.*$", "", body)

@@ -16,23 +16,15 @@ RLEAK = 10e6
 VDD = 1.8
 
 
-def strip_cells(body):
-    """Drop the deck's includes of the cells: the stand-in replaces them."""
-    return re.sub(r"(?m)^\.include \.\./cells/.*$", "", body)
-
-
 def lifted_mv(level, rout=10e3):
     """An output's reading in mV when driven to `level` through `rout`."""
     return 1000 * (level + (VDD - level) * rout / (rout + RLEAK))
 
 
-def run_pd(tmp_path, standin_text=None, edit=strip_cells, **params):
+def run_pd(tmp_path, standin_text=None, edit=ngspice_run.strip_cells, **params):
     print(f"pd bench on the stand-in with {params or 'its defaults'}")
     text = STANDIN.read_text() if standin_text is None else standin_text
-    for key, val in params.items():
-        pattern = re.compile(rf"^\.param {key} = .*$", re.M)
-        assert pattern.search(text), key
-        text = pattern.sub(f".param {key} = {val}", text)
+    text = ngspice_run.set_params(text, **params)
     standin = tmp_path / "standin.sp"
     standin.write_text(text)
     return ngspice_run.run_deck(DECK, tmp_path, includes=[standin], edit=edit)
@@ -112,7 +104,7 @@ def test_half_level_input_draws_crowbar_current(tmp_path):
 def test_run_never_rises_reads_above_the_limit(tmp_path):
     # RUN's edge moved past the end of the run: the wake figures can't be decided
     def late_run(body):
-        body = strip_cells(body)
+        body = ngspice_run.strip_cells(body)
         pattern = re.compile(r"(?m)^\.param trun = .*$")
         assert pattern.search(body)
         return pattern.sub(".param trun = {20*tclk}", body)
@@ -126,7 +118,7 @@ def test_run_never_rises_reads_above_the_limit(tmp_path):
 
 def test_missing_cells_fail(tmp_path):
     # no stand-in: dsm and dec are undefined
-    code, f, log = ngspice_run.run_deck(DECK, tmp_path, includes=[], edit=strip_cells)
+    code, f, log = ngspice_run.run_deck(DECK, tmp_path, includes=[], edit=ngspice_run.strip_cells)
     assert code != 0
     assert "ipd_ua" not in f
 

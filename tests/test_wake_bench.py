@@ -5,7 +5,6 @@ replaced by a stand-in of ideal sources (tests/cases/wake_standin.sp), so every
 figure has an answer worked out by hand; variants move one level or edge, swap
 the OTA that is out, or drop RUN. ngspice must be installed: a missing one fails.
 """
-import re
 from pathlib import Path
 
 import pytest
@@ -16,21 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 TCLK = 1 / 2.56e6
 
 
-def strip_cells(body):
-    """Drop the deck's includes of the cells: the stand-in replaces them."""
-    return re.sub(r"(?m)^\.include \.\./cells/.*$", "", body)
-
-
 def run_wake(tmp_path, **params):
-    text = (ROOT / "tests" / "cases" / "wake_standin.sp").read_text()
-    for key, val in params.items():
-        pat = re.compile(rf"^\.param {key} = .*$", re.M)
-        assert pat.search(text), key
-        text = pat.sub(f".param {key} = {val}", text)
+    text = ngspice_run.set_params((ROOT / "tests" / "cases" / "wake_standin.sp").read_text(), **params)
     stand = tmp_path / "standin.sp"
     stand.write_text(text)
     code, figs, log = ngspice_run.run_deck(ROOT / "benches" / "wake.sp", tmp_path, includes=[stand],
-                                           kit_models=False, edit=strip_cells)
+                                           kit_models=False, edit=ngspice_run.strip_cells)
     return code, figs, log
 
 

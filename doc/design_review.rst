@@ -3,7 +3,7 @@ docsdm design review
 
 This table holds every failing case found in the reviews of the plan (R1-R20),
 of the first landing (S1-S3), of the drawn core, the model and the
-decimator (R21-R31), and of the drawn modulator (R32-R33). For each it gives the severity, the fix or
+decimator (R21-R31), and of the drawn modulator and its datasheet (R32-R34). For each it gives the severity, the fix or
 the reason for none, the test or run that covers it, and what that run gave.
 "Schematic" means the transistor-level SPICE of ``cells/`` (with estimated wire
 loads until run G, none since). "Extracted" means the capacitance-only netlist that ``signoff extract``
@@ -220,6 +220,12 @@ keeps it open.
      - ``make test`` runs pytest beside the sign-off with -j2, and the flow runner inherited the job flags; flow/run.tcl drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the stock flow (doc/notes/flow-parallel-make.md)
      - ``tclsh flow/run.tcl`` with MAKEFLAGS=-j2 set; sinc3_flow in the whole run
      - with the job flags set the flow ran to the end (0 violations, 3.5 minutes, 2026-12-21); in runs G and H sinc3_flow routed with 0 violations, 299.35 ns of setup and 0.092 ns of hold slack
+   * - R34
+     - datasheet allowed PD low on any supply ramp, RUN 7-20 ns after its edge
+     - medium
+     - datasheet: PD low only on a 10 us ramp; RUN before CLK falls
+     - power_on_reset
+     - 1 ms ramp, PD low: RUN below 1.62 V (ngspice, extracted wake)
    * - S1
      - the model's white noise draws shrink OTA1's 1/f noise
      - high

@@ -16,7 +16,7 @@ gives you the 1-bit stream and the decimated words.
 | VREFP, VREFN | analog in | references, 1.15 V and 0.65 V; they also feed the VCM/VOCM string (about 11 uA while converting, open in power-down) |
 | CLK | digital in | 2.56 MHz, 50 % |
 | PD | digital in | high: power-down; the bias string opens and the decimator's supply is cut |
-| RUN | digital out | high: conversion valid; rises on the 32nd CLK rising edge after PD falls (7-20 ns after that edge), and not before the power-on reset ends |
+| RUN | digital out | high: conversion valid; rises on the 32nd CLK rising edge after PD falls, before CLK falls again, so read it on the next CLK rising edge, as the decimator does. With PD low at power-up, RUN can rise while VDD is still below 1.62 V unless VDD ramps up in 10 us or less; on a slower supply hold PD high until VDD is within 1.62-1.98 V (step 1) |
 | BS | digital out | the 1-bit stream, 1 for v = +1; drives 1 pF |
 | DOUT[15:0] | digital out | decimated word, two's complement, held for 128 clock cycles; driven low while RUN is low |
 | DVALID | digital out | high for one clock cycle when a new valid word is on DOUT; driven low while RUN is low |
@@ -57,11 +57,17 @@ are the top sides of the supply rings (VDD inside VSS), and the signal pins are
 | references | VREFP 1.15 V, VREFN 0.65 V, from a low-impedance source (the benches use 20 ohm) |
 | input | common mode 0.9 V; each side through up to 1 kohm; differential within +-0.5 V (FS) |
 | BS load | up to 1 pF |
+| supply ramp at power-up | with PD low, 0 V to VDD in 10 us or less (row power_on_reset); on a slower supply (a 1 ms ramp, for example) hold PD high until VDD is within 1.62-1.98 V |
 
 ## How to drive it and read it
 
-1. Power up with PD high or low, as you like: a power-on reset holds the wake
-   counter while VDD rises, so RUN never rises early.
+1. Hold PD high while VDD rises, and release it once VDD is within
+   1.62-1.98 V. PD may be low at power-up only if VDD ramps up from 0 V in
+   10 us or less, the ramp that row power_on_reset runs. The power-on reset is
+   an RC delay that follows the supply, so on a slower supply it can end
+   before VDD is within its range. With PD low and a 1 ms ramp, RUN rises
+   while VDD is still below 1.62 V, where the modulator is not specified, and
+   the words that the decimator then flags as valid can be wrong.
 2. Release PD (low) with CLK running. The bias starts (at most 1.2 us), the
    integrators are held in reset, and RUN rises on the 32nd rising edge of CLK
    after PD's release is synchronised to CLK. Both OTAs' output common modes
